@@ -1,0 +1,294 @@
+"""Runs the four-channel KLARA deck in ngspice and trims the electrode current to a named peak."""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+import warnings
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BODY = ROOT / "benches" / "four_phase.cir"
+DEFAULT_CELLS = (ROOT / "cells" / "klara_channel.spice", ROOT / "cells" / "klara.spice")
+
+# Ripple and switch-on overshoot that put the electrode peak above the mean output.
+PEAK_OVER_OUTPUT = 0.075
+
+MAX_STEP = 1e-6
+TRIM_TOLERANCE = 0.01
+TRIM_RUNS = 6
+SETTLE_TOLERANCE = 0.005
+
+# Trapezoidal at reltol 1e-4. The default reltol doubled the chatter counts, and gear
+# damped the chatter and lost 2.5% of the input energy in its charge integration.
+OPTIONS = "reltol=1e-4"
+
+STRAPS = {"H": "rrange range vctl 100k", "L": "rrange range 0 100k"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def require_environment(name):
+    value = os.environ.get(name)
+    if value is None or value.strip() == "":
+        raise BenchError(f"environment variable {name} is not set")
+    return value
+
+
+def require_number(name):
+    text = require_environment(name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name}={text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"{name}={text!r} is not a positive number")
+    return value
+
+
+@dataclass
+class Setup:
+    header: Path
+    netlist: Path
+    directory: Path
+    cells: tuple
+    corner: str
+    runs: list = field(default_factory=list)
+
+
+def setup_from_environment(cells=None):
+    header = Path(require_environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(require_environment("SIGNOFF_NETLIST")).resolve()
+    directory = Path(require_environment("SIGNOFF_DIR")).resolve()
+    corner = require_environment("SIGNOFF_CORNER")
+    cells = tuple(Path(c).resolve() for c in (cells or DEFAULT_CELLS))
+    for path in (header, netlist) + cells:
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    if not directory.is_dir():
+        raise BenchError(f"run folder {directory} does not exist")
+    return Setup(header, netlist, directory, cells, corner)
+
+
+def first_guess_ip(peak):
+    """Electrode amplitude from the charge balance at the expected mean output."""
+    v_out = peak - PEAK_OVER_OUTPUT
+    return (math.pi / 4) * (v_out / measure.LOAD_RESISTANCE
+                            + 4 * measure.FREQUENCY * measure.ELECTRODE_CAPACITANCE * v_out
+                            + 2 * v_out / measure.ELECTRODE_RESISTANCE)
+
+
+# deck
+
+def deck_text(setup, ip, strap, v_start, cycles, vectors, data_name):
+    if strap not in STRAPS:
+        raise BenchError(f"range must be H or L, not {strap!r}")
+    stop = cycles * measure.PERIOD
+    lines = [f"KLARA four-channel run, range {strap}, ip {ip:.6g} A, {cycles} cycles",
+             f".include {setup.header}",
+             f".include {setup.netlist}"]
+    lines += [f".include {cell}" for cell in setup.cells]
+    lines += [f".param ip={ip:.9g}",
+              f".include {BODY}",
+              STRAPS[strap],
+              f".ic v(out)={v_start:.6g} v(vctl)={v_start:.6g}",
+              f".option {OPTIONS}",
+              f".tran {MAX_STEP:g} {stop:.12g} 0 {MAX_STEP:g}",
+              ".control",
+              "set num_threads=1",
+              "save " + " ".join(vectors),
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {data_name} " + " ".join(vectors),
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_waves(path, vectors, stop):
+    """Columns of a wrdata file by name; any fault in the file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    with open(path) as data:
+        names = data.readline().split()
+    if not names or names[0] != "time":
+        raise BenchError(f"{path.name} has no header line")
+    missing = [name for name in vectors if name not in names]
+    if missing:
+        raise BenchError(f"{path.name} lacks " + ", ".join(missing))
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name} is garbled: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != len(names):
+        raise BenchError(f"{path.name} holds {table.shape[0]} rows of {table.shape[1]} columns "
+                         f"under {len(names)} names")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path.name} holds a non-finite value")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise BenchError(f"{path.name}: time does not increase")
+    if time[-1] < stop - measure.EDGE_TOLERANCE:
+        raise BenchError(f"{path.name} ends at {time[-1]:.6g} s, short of {stop:.6g} s")
+    return {name: table[:, names.index(name)] for name in ["time"] + list(vectors)}
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(setup, name, ip, strap, v_start, cycles, vectors):
+    data_name = f"{name}.data"
+    deck = setup.directory / f"{name}.cir"
+    listing = setup.directory / f"{name}.log"
+    deck.write_text(deck_text(setup, ip, strap, v_start, cycles, vectors, data_name))
+    (setup.directory / data_name).unlink(missing_ok=True)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = child_cpu_seconds()
+    with open(listing, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.directory,
+                                stdout=output, stderr=subprocess.STDOUT, env=environment)
+    cpu = child_cpu_seconds() - before
+    setup.runs.append((name, cycles, cpu))
+    log(f"{name}: {cycles} cycles, {cpu:.2f} s CPU, {cpu / cycles:.3f} s per cycle")
+
+    text = listing.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {name}; see {listing}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
+            raise BenchError(f"ngspice failed on {name}: {line.strip()}")
+    return read_waves(setup.directory / data_name, vectors, cycles * measure.PERIOD)
+
+
+def cost_summary(setup):
+    cycles = sum(run[1] for run in setup.runs)
+    cpu = sum(run[2] for run in setup.runs)
+    if cycles:
+        log(f"ngspice total: {len(setup.runs)} runs, {cycles} cycles, {cpu:.2f} s CPU, "
+            f"{cpu / cycles:.3f} s per cycle")
+
+
+# trim
+
+@dataclass
+class Trim:
+    ip: float
+    waves: dict
+    windows: list
+    peak: float
+    cycle_means: list
+    converged: bool
+    settled: bool
+
+    @property
+    def mean_output(self):
+        return float(np.mean(self.cycle_means))
+
+
+def next_ip(history, target):
+    """Proportional step from one point, secant from the last two distinct ones."""
+    ip, peak = history[-1]
+    scaled = ip * target / peak
+    distinct = [point for point in history[:-1] if point[0] != ip]
+    if not distinct:
+        return scaled
+    ip_before, peak_before = distinct[-1]
+    slope = (peak - peak_before) / (ip - ip_before)
+    if not slope > 0:
+        return scaled
+    secant = ip + (target - peak) / slope
+    if not 0.5 * scaled < secant < 2 * scaled:
+        return scaled
+    return secant
+
+
+def trim(setup, strap, target, settle, measured):
+    windows = measure.cycle_windows(settle, measured)
+    vectors = measure.bench_vectors()
+    cycles = settle + measured
+    ip = first_guess_ip(target)
+    v_start = target - PEAK_OVER_OUTPUT
+    history = []
+    result = None
+
+    for run in range(1, TRIM_RUNS + 1):
+        waves = simulate(setup, f"trim_{strap}_{run}", ip, strap, v_start, cycles, vectors)
+        peak = measure.peak_v(waves["time"], [waves[measure.input_name(k)] for k in measure.CHANNELS],
+                              windows)
+        means = measure.cycle_means(waves["time"], waves["v(out)"], windows)
+        is_settled = measure.settled(means, SETTLE_TOLERANCE)
+        converged = abs(peak - target) <= TRIM_TOLERANCE * target
+        log(f"trim run {run}: ip {ip * 1e6:.3f} uA, start {v_start:.4f} V, peak {peak:.4f} V "
+            f"(target {target:.4f} V), cycle means " + ", ".join(f"{m:.4f}" for m in means)
+            + ("" if is_settled else ", output not settled"))
+        result = Trim(ip, waves, windows, peak, means, converged, is_settled)
+        if converged and is_settled:
+            return result
+        if converged:
+            log("trim: peak within 1% but the output still moves, so the run does not count")
+
+        history.append((ip, peak))
+        new_ip = next_ip(history, target)
+        if not new_ip > 0:
+            raise BenchError(f"trim stepped to a non-positive current {new_ip}")
+        v_start = means[-1] + (target - peak)
+        ip = new_ip
+
+    log(f"trim: no settled run within 1% of {target:.4f} V after {TRIM_RUNS} runs")
+    return result
+
+
+# command line
+
+def add_arguments(parser):
+    parser.add_argument("--settle", type=int, default=3, help="settle cycles (default 3)")
+    parser.add_argument("--measure", type=int, default=2, help="measured cycles (default 2)")
+    parser.add_argument("--cells", nargs="+", metavar="FILE",
+                        help="files holding klara and klara_channel (default: the project's cells)")
+
+
+def check_arguments(arguments):
+    if arguments.settle < 0:
+        raise BenchError("--settle must be 0 or more")
+    if arguments.measure < 2:
+        raise BenchError("--measure must be 2 or more, to check that the output has settled")
+
+
+def print_figure(name, value):
+    if isinstance(value, int):
+        text = str(value)
+    else:
+        # positional, since a small figure in exponent form reads as a missing unit prefix
+        text = np.format_float_positional(float(value), precision=6, fractional=False, trim="-")
+    print(f"{name} = {text}", flush=True)
+
+
+def main_guard(function):
+    """Runs a bench's main and turns any bench or measurement fault into exit status 1."""
+    try:
+        return function()
+    except (BenchError, measure.MeasureError) as error:
+        log(f"error: {error}")
+        return 1
+
