@@ -125,6 +125,15 @@ def peak_v(time, inputs, windows):
     return float(np.mean(peaks))
 
 
+def _input_pairs(time, v_out, inputs, currents, windows):
+    inputs = _channels(inputs, "inputs")
+    currents = _channels(currents, "currents")
+    if len(inputs) != len(currents):
+        raise MeasureError(f"{len(inputs)} inputs against {len(currents)} currents")
+    time, v_out, *signals = _arrays(time, v_out, *inputs, *currents)
+    return time, v_out, signals[:len(inputs)], signals[len(inputs):], _check_windows(time, windows)
+
+
 def vcr(time, v_out, windows, peak):
     time, v_out = _arrays(time, v_out)
     windows = _check_windows(time, windows)
@@ -136,13 +145,7 @@ def vcr(time, v_out, windows, peak):
 
 def eff_pct(time, v_out, inputs, currents, windows,
             load_resistance=LOAD_RESISTANCE, load_capacitance=LOAD_CAPACITANCE):
-    inputs = _channels(inputs, "inputs")
-    currents = _channels(currents, "currents")
-    if len(inputs) != len(currents):
-        raise MeasureError(f"{len(inputs)} inputs against {len(currents)} currents")
-    time, v_out, *signals = _arrays(time, v_out, *inputs, *currents)
-    inputs, currents = signals[:len(inputs)], signals[len(inputs):]
-    windows = _check_windows(time, windows)
+    time, v_out, inputs, currents, windows = _input_pairs(time, v_out, inputs, currents, windows)
     start, end = _span(windows)
 
     cut_time, (out,) = _cut(time, start, end, v_out)
@@ -159,13 +162,7 @@ def eff_pct(time, v_out, inputs, currents, windows,
 
 
 def reverse_pct(time, v_out, inputs, currents, windows):
-    inputs = _channels(inputs, "inputs")
-    currents = _channels(currents, "currents")
-    if len(inputs) != len(currents):
-        raise MeasureError(f"{len(inputs)} inputs against {len(currents)} currents")
-    time, v_out, *signals = _arrays(time, v_out, *inputs, *currents)
-    inputs, currents = signals[:len(inputs)], signals[len(inputs):]
-    windows = _check_windows(time, windows)
+    time, v_out, inputs, currents, windows = _input_pairs(time, v_out, inputs, currents, windows)
 
     worst = -math.inf
     for channel, (v_in, i_in) in enumerate(zip(inputs, currents), start=1):
