@@ -17,12 +17,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "four_phase.cir"
 DEFAULT_CELLS = (ROOT / "cells" / "klara_channel.spice", ROOT / "cells" / "klara.spice")
 
-# Ripple and switch-on overshoot that put the electrode peak above the mean output.
-PEAK_OVER_OUTPUT = 0.075
+# Ripple and switch-on overshoot put the electrode peak above the mean output, by an amount
+# that grows with the peak. Fitted to settled trim runs of both ranges at the three corners.
+OVERSHOOT_AT_ZERO = 0.066
+OVERSHOOT_PER_VOLT = 0.0165
 
 MAX_STEP = 1e-6
 TRIM_TOLERANCE = 0.01
-TRIM_RUNS = 6
+TRIM_RUNS = 10
+CONTINUE_TOLERANCE = 0.05
 SETTLE_TOLERANCE = 0.005
 
 # Trapezoidal at reltol 1e-4. The default reltol doubled the chatter counts, and gear
@@ -82,9 +85,13 @@ def setup_from_environment(cells=None):
     return Setup(header, netlist, directory, cells, corner)
 
 
+def expected_output(peak):
+    return peak - OVERSHOOT_AT_ZERO - OVERSHOOT_PER_VOLT * peak
+
+
 def first_guess_ip(peak):
     """Electrode amplitude from the charge balance at the expected mean output."""
-    v_out = peak - PEAK_OVER_OUTPUT
+    v_out = expected_output(peak)
     return (math.pi / 4) * (v_out / measure.LOAD_RESISTANCE
                             + 4 * measure.FREQUENCY * measure.ELECTRODE_CAPACITANCE * v_out
                             + 2 * v_out / measure.ELECTRODE_RESISTANCE)
@@ -207,9 +214,25 @@ class Trim:
 
 
 def next_ip(history, target):
-    """Proportional step from one point, secant from the last two distinct ones."""
+    """Secant between the nearest points on either side of the target, else from the last two.
+
+    The peak need not rise with the current near the floor of range L, where a weaker drive can
+    stop the control and raise the peak, so a step never leaves the tightest bracket.
+    """
     ip, peak = history[-1]
     scaled = ip * target / peak
+    below = [point for point in history if point[1] < target]
+    above = [point for point in history if point[1] > target]
+    if below and above:
+        low = min(below, key=lambda point: abs(point[0] - ip))
+        high = min(above, key=lambda point: abs(point[0] - ip))
+        if low[0] != high[0]:
+            step = low[0] + (target - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
+            left, right = sorted((low[0], high[0]))
+            margin = 0.1 * (right - left)
+            if left + margin <= step <= right - margin:
+                return step
+            return 0.5 * (left + right)
     distinct = [point for point in history[:-1] if point[0] != ip]
     if not distinct:
         return scaled
@@ -228,7 +251,7 @@ def trim(setup, strap, target, settle, measured):
     vectors = measure.bench_vectors()
     cycles = settle + measured
     ip = first_guess_ip(target)
-    v_start = target - PEAK_OVER_OUTPUT
+    v_start = expected_output(target)
     history = []
     result = None
 
@@ -248,6 +271,10 @@ def trim(setup, strap, target, settle, measured):
         if converged:
             log("trim: peak within 1% but the output still moves, so the run does not count")
 
+        if not is_settled and abs(peak - target) <= CONTINUE_TOLERANCE * target:
+            # near the target but still moving: run on from where the output stands
+            v_start = means[-1]
+            continue
         history.append((ip, peak))
         new_ip = next_ip(history, target)
         if not new_ip > 0:

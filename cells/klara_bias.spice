@@ -15,9 +15,10 @@ xsink_shield pbias nbias sink_mid gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 m=3 a
 
 * degeneration, 19.9 MOhm for Ib = 5 nA at tt and 4 V
 * A MOS-only reference needs a gate in moderate inversion, near 0.9 V at tt, more than
-* vfloor leaves, so the resistor is poly. The model drops the poly temperature coefficient
-* (-2.5e-3/K on its card): silicon runs about 12% above the simulation at 70 C, 6% below at 0 C.
-xresistor vctl degenerated gnd sky130_fd_pr__res_xhigh_po_0p35 l=2700
+* vfloor leaves, so the resistor is poly. ngspice drops this resistor's temperature
+* coefficient, so its effective length (l less 0.0592 um) is scaled by the corner's xpo_tc,
+* the body's resistance at temperature over its value at 25 C. Drawn l is 2700 um.
+xresistor vctl degenerated gnd sky130_fd_pr__res_xhigh_po_0p35 l={0.0592+(2700-0.0592)*xpo_tc}
 
 * wide pmos, three pbias composites
 * Three times the diode's size at 2/3 of its current, a ratio of 4.5 (Ut ln 4.5 on the

@@ -27,11 +27,27 @@ xleg_sense sense nbias leg_sense gnd sky130_fd_pr__nfet_g5v0d10v5 w=23 l=20
 xrange_sense leg_sense range gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* local PMOS bias, 1 nA, for the starved pull-up
-xconvert_sink pull_bias nbias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10
-+ ad=1.2 as=1.2 pd=5.2 ps=5.2
+* local PMOS bias, 0.5 nA, for the starved pull-up
+xconvert_sink pull_bias nbias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
 xconvert_diode pull_bias pull_bias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* range L turn-off leg: a unit sink on the sense node while the switch is on and
+* RANGE is low. At range L the node's swing from vctl down to the gain stage's trip
+* point would otherwise set how long the last closure outlasts the current's zero.
+xon_low_p1 on_low_stack on_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+xon_low_p2 on_low range on_low_stack vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+xon_low_n1 on_low on_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
++ ad=0.25 as=0.25 pd=2 ps=2
+xon_low_n2 on_low range gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
++ ad=0.25 as=0.25 pd=2 ps=2
+xon_switch sense on_low on_sink gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+xon_sink on_sink nbias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5
++ ad=3 as=3 pd=11.2 ps=11.2
 
 * sense node load: minimum on-time as the node falls back to the gain-stage threshold;
 * more load adds charging delay to the switch-on point

@@ -2,17 +2,17 @@
 
 .subckt klara_lscomp in vctl pbias gnd on_ls
 
-* common-gate pair, 25 um2 each
-xreplica gate_cg gate_cg gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5
-+ ad=3 as=3 pd=11.2 ps=11.2
-xsense sense gate_cg in gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5
-+ ad=3 as=3 pd=11.2 ps=11.2
+* common-gate pair, 100 um2 each, for a 3-sigma spread well inside 40 mV
+xreplica gate_cg gate_cg gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
++ ad=6 as=6 pd=21.2 ps=21.2
+xsense sense gate_cg in gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
++ ad=6 as=6 pd=21.2 ps=21.2
 
-* source pair at 0.6 of the unit current; 1 : 1.45 puts the point near -30 mV
+* source pair at 0.6 of the unit current; 1 : 1.36 puts the point near -27 mV
 xsource_replica gate_cg pbias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1
 + ad=15 as=15 pd=51.2 ps=51.2
-xsource_sense sense pbias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=36.25 l=1
-+ ad=21.75 as=21.75 pd=73.7 ps=73.7
+xsource_sense sense pbias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=34 l=1
++ ad=20.4 as=20.4 pd=69.2 ps=69.2
 
 * sense node load: minimum on-time as the node climbs back to the gain-stage threshold;
 * a larger load slows the switch-on edge, which falls from vctl, more than it helps
@@ -22,7 +22,8 @@ xdelay sense gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * with no bias it cannot lift on_ls, so the low-side switch rests off
 xpull_limit pull pbias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5
 + ad=60 as=60 pd=201.2 ps=201.2
-xgain_p on_ls sense pull vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
+* long, since the idle sense node sits only 0.6 V under vctl at ff, 70 C
+xgain_p on_ls sense pull vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 xgain_n on_ls sense gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 + ad=0.6 as=0.6 pd=3.2 ps=3.2

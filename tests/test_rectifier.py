@@ -161,10 +161,11 @@ class BenchBody(unittest.TestCase):
 
 class FirstGuess(unittest.TestCase):
     def test_range_h(self):
-        self.assertAlmostEqual(rectifier.first_guess_ip(4.0) * 1e6, 223.4, delta=0.5)
+        # a settled tt run gave a 4.059 V peak at 223.4 uA, so 4 V wants about 220.2 uA
+        self.assertAlmostEqual(rectifier.first_guess_ip(4.0) * 1e6, 220.2, delta=0.3)
 
     def test_range_l(self):
-        expected = (np.pi / 4) * 1.425 * (1 / 47e3 + 4 * 615 * 20e-9 + 2e-6)
+        expected = (np.pi / 4) * (1.5 - 0.066 - 0.0165 * 1.5) * (1 / 47e3 + 4 * 615 * 20e-9 + 2e-6)
         self.assertAlmostEqual(rectifier.first_guess_ip(1.5), expected, delta=1e-9)
 
 
@@ -181,6 +182,24 @@ class NextIp(unittest.TestCase):
     def test_secant_falls_back_on_a_bad_slope(self):
         history = [(200e-6, 3.8), (215e-6, 3.7)]
         self.assertAlmostEqual(rectifier.next_ip(history, 4.0), 215e-6 * 4.0 / 3.7, delta=1e-12)
+
+    def test_interpolates_inside_a_bracket(self):
+        # 52.0 uA gives 0.99 V and 52.6 uA gives 1.02 V: 1.0 V lies a third of the way
+        history = [(52.6e-6, 1.02), (52.0e-6, 0.99)]
+        self.assertAlmostEqual(rectifier.next_ip(history, 1.0), 52.2e-6, delta=1e-12)
+        history.reverse()
+        self.assertAlmostEqual(rectifier.next_ip(history, 1.0), 52.2e-6, delta=1e-12)
+
+    def test_falling_peak_keeps_the_bracket(self):
+        # the peak falls as the current rises between these points: bisect, never step out
+        history = [(41.7e-6, 0.75), (48.2e-6, 1.16), (52.7e-6, 1.09)]
+        step = rectifier.next_ip(history, 1.0)
+        self.assertGreater(step, 41.7e-6)
+        self.assertLess(step, 52.7e-6)
+
+    def test_bisects_when_the_secant_hugs_an_end(self):
+        history = [(40e-6, 0.999), (50e-6, 2.0)]
+        self.assertAlmostEqual(rectifier.next_ip(history, 1.0), 45e-6, delta=1e-12)
 
 
 class PrintFigure(unittest.TestCase):
