@@ -1,7 +1,6 @@
 * KLARA idle drain: inputs at 0 V, output held at vdd, range H and range L
 
-* levels above the leaf cells
-.include $ROOT/cells/klara_channel.spice
+* top level; the channel comes from the cells that signoff gives
 .include $ROOT/cells/klara.spice
 
 * output and control rail, ramped so the bias starts as in use

@@ -15,7 +15,12 @@ import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "four_phase.cir"
-DEFAULT_CELLS = (ROOT / "cells" / "klara_channel.spice", ROOT / "cells" / "klara.spice")
+TOP = ROOT / "cells" / "klara.spice"
+
+# The channel always comes from the netlist that signoff gives (extracted once drawn).
+# The bias comes from it too where it is listed, else from its schematic.
+NETLIST_CELL = "klara_channel"
+SCHEMATIC_FALLBACK = {"klara_bias": ROOT / "cells" / "klara_bias.spice"}
 
 # Ripple and switch-on overshoot put the electrode peak above the mean output, by an amount
 # that grows with the peak. Fitted to settled trim runs of both ranges at the three corners.
@@ -71,13 +76,33 @@ class Setup:
     runs: list = field(default_factory=list)
 
 
+def netlist_subcircuits(path):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    names = set()
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def project_cells(netlist):
+    defined = netlist_subcircuits(netlist)
+    if NETLIST_CELL not in defined:
+        raise BenchError(f"{netlist} defines no {NETLIST_CELL}")
+    return (TOP,) + tuple(path for name, path in SCHEMATIC_FALLBACK.items() if name not in defined)
+
+
 def setup_from_environment(cells=None):
     header = Path(require_environment("SIGNOFF_HEADER")).resolve()
     netlist = Path(require_environment("SIGNOFF_NETLIST")).resolve()
     directory = Path(require_environment("SIGNOFF_DIR")).resolve()
     corner = require_environment("SIGNOFF_CORNER")
-    cells = tuple(Path(c).resolve() for c in (cells or DEFAULT_CELLS))
-    for path in (header, netlist) + cells:
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    cells = tuple(Path(c).resolve() for c in cells) if cells else project_cells(netlist)
+    for path in cells:
         if not path.is_file():
             raise BenchError(f"{path} does not exist")
     if not directory.is_dir():
@@ -246,16 +271,22 @@ def next_ip(history, target):
     return secant
 
 
-def trim(setup, strap, target, settle, measured):
+def trim(setup, strap, target, settle, measured, discharged=False, settled_runs=None, runs=TRIM_RUNS):
+    """Electrode current for a settled run whose mean peak is the target within 1%.
+
+    A discharged trim starts every run from 0 V, so it finds the state that the drive
+    reaches from power-up, where the floor of range L can hold two. Every settled run is
+    appended to settled_runs where one is given.
+    """
     windows = measure.cycle_windows(settle, measured)
     vectors = measure.bench_vectors()
     cycles = settle + measured
     ip = first_guess_ip(target)
-    v_start = expected_output(target)
+    v_start = 0.0 if discharged else expected_output(target)
     history = []
     result = None
 
-    for run in range(1, TRIM_RUNS + 1):
+    for run in range(1, runs + 1):
         waves = simulate(setup, f"trim_{strap}_{run}", ip, strap, v_start, cycles, vectors)
         peak = measure.peak_v(waves["time"], [waves[measure.input_name(k)] for k in measure.CHANNELS],
                               windows)
@@ -266,12 +297,14 @@ def trim(setup, strap, target, settle, measured):
             f"(target {target:.4f} V), cycle means " + ", ".join(f"{m:.4f}" for m in means)
             + ("" if is_settled else ", output not settled"))
         result = Trim(ip, waves, windows, peak, means, converged, is_settled)
+        if is_settled and settled_runs is not None:
+            settled_runs.append(result)
         if converged and is_settled:
             return result
         if converged:
             log("trim: peak within 1% but the output still moves, so the run does not count")
 
-        if not is_settled and abs(peak - target) <= CONTINUE_TOLERANCE * target:
+        if not discharged and not is_settled and abs(peak - target) <= CONTINUE_TOLERANCE * target:
             # near the target but still moving: run on from where the output stands
             v_start = means[-1]
             continue
@@ -279,10 +312,11 @@ def trim(setup, strap, target, settle, measured):
         new_ip = next_ip(history, target)
         if not new_ip > 0:
             raise BenchError(f"trim stepped to a non-positive current {new_ip}")
-        v_start = means[-1] + (target - peak)
+        if not discharged:
+            v_start = means[-1] + (target - peak)
         ip = new_ip
 
-    log(f"trim: no settled run within 1% of {target:.4f} V after {TRIM_RUNS} runs")
+    log(f"trim: no settled run within 1% of {target:.4f} V after {runs} runs")
     return result
 
 
@@ -292,7 +326,8 @@ def add_arguments(parser):
     parser.add_argument("--settle", type=int, default=3, help="settle cycles (default 3)")
     parser.add_argument("--measure", type=int, default=2, help="measured cycles (default 2)")
     parser.add_argument("--cells", nargs="+", metavar="FILE",
-                        help="files holding klara and klara_channel (default: the project's cells)")
+                        help="files holding klara and klara_channel (default: klara from cells/, "
+                             "klara_channel from the netlist)")
 
 
 def check_arguments(arguments):

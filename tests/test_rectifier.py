@@ -244,5 +244,26 @@ class Environment(unittest.TestCase):
                     rectifier.setup_from_environment()
 
 
+class ProjectCells(unittest.TestCase):
+    def cells(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "netlist.spice"
+            path.write_text(text)
+            return [cell.name for cell in rectifier.project_cells(path)]
+
+    def test_channel_and_bias_in_the_netlist(self):
+        text = ".subckt klara_bias vctl nbias pbias gnd\n.ends\n.SUBCKT KLARA_CHANNEL in out\n.ends\n"
+        self.assertEqual(self.cells(text), ["klara.spice"])
+
+    def test_bias_from_its_schematic(self):
+        text = "* extracted\n.subckt klara_channel in out vctl range nbias pbias gnd\n.ends\n"
+        self.assertEqual(self.cells(text), ["klara.spice", "klara_bias.spice"])
+
+    def test_no_channel_fails(self):
+        # a channel defined only in a comment does not count
+        with self.assertRaises(rectifier.BenchError):
+            self.cells("* .subckt klara_channel\n.subckt klara_bias a b c d\n.ends\n")
+
+
 if __name__ == "__main__":
     unittest.main()

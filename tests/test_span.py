@@ -6,6 +6,22 @@ import measure
 import span
 
 
+class Run:
+    def __init__(self, peak):
+        self.peak = peak
+
+
+class LowestRunning(unittest.TestCase):
+    def test_lowest_peak_above_the_target(self):
+        runs = [Run(1.25), Run(0.97), Run(1.08), Run(1.12)]
+        self.assertEqual(span.lowest_running(runs, 1.0).peak, 1.08)
+        self.assertEqual(span.lowest_running(list(reversed(runs)), 1.0).peak, 1.08)
+
+    def test_none_above(self):
+        self.assertIsNone(span.lowest_running([Run(0.8), Run(0.97)], 1.0))
+        self.assertIsNone(span.lowest_running([], 1.0))
+
+
 class WorseEnd(unittest.TestCase):
     def test_larger_at_max(self):
         self.assertEqual(span.worse_end({"min": 0.4, "max": 1.7}), ("max", 1.7))
