@@ -2,7 +2,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: main test unit signoff thresholds layout extract
+.PHONY: main test unit signoff thresholds layout extract crossings mismatch
 
 # range H four-channel bench at the typical corner
 main: extract
@@ -35,3 +35,20 @@ extract: layout
 	rm -f build/extracted/klara_channel.spice build/extracted/klara_channel.merged.spice
 	signoff extract signoff/klara_channel.toml klara_channel -D merged=
 	python3 layout/merge_fingers.py build/extracted/klara_channel.spice build/extracted/klara_channel.merged.spice
+
+# records outside CI, written to doc/ (failures too)
+crossings: extract
+	signoff sim benches/crossings.toml switch_on drain bias startup \
+	  --corner ss_hot,ff_cold,ss_cold_passives_low,ff_hot_passives_high --samples 0 --out build/crossings/blocks \
+	  | tee build/crossings.log
+	signoff sim benches/crossings.toml switch_on --corner tt,ss_cold,ff_hot,ss_hot,ff_cold \
+	  --at vdd=1.0,5.0 --samples 0 --out build/crossings/rails_h | tee -a build/crossings.log
+	signoff sim benches/crossings.toml switch_on --corner tt,ss_cold,ff_hot,ss_hot,ff_cold \
+	  --at vpk_l=1.0,5.0 --samples 0 --out build/crossings/rails_l | tee -a build/crossings.log
+	python3 tools/record.py switch_on hs_h_mv,hs_l_mv,ls_h_mv,ls_l_mv,hs_h_off_mv,hs_l_off_mv,ls_h_off_mv,ls_l_off_mv \
+	  drain drain_h_na,drain_l_na bias start_pct,static_na startup cycles_90,final_v \
+	  < build/crossings.log > build/crossings.md
+
+mismatch: extract
+	signoff sim benches/mismatch.toml efficiency_h efficiency_l --samples 8 --out build/mismatch \
+	  | tee build/mismatch.log

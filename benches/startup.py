@@ -14,7 +14,7 @@ FRACTION = 0.9
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     rectifier.add_arguments(parser)
-    parser.add_argument("--cycles", type=int, default=28, help="cycles of the start-up run (default 28)")
+    parser.add_argument("--cycles", type=int, default=22, help="cycles of the start-up run (default 22)")
     arguments = parser.parse_args()
     rectifier.check_arguments(arguments)
     if arguments.cycles < 1:

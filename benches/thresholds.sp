@@ -17,7 +17,7 @@ xn_0p42_4 dn_0p42_4 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
 vn_2_0p5 dn_2_0p5 0 0.1
 xn_2_0p5 dn_2_0p5 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 
-* buffers and gain stages
+* buffers, gain stages and the turn-off leg
 vp_6_0p5 dp_6_0p5 0 -0.1
 xp_6_0p5 dp_6_0p5 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5
 vn_3_0p5 dn_3_0p5 0 0.1
@@ -28,36 +28,38 @@ vp_1_1 dp_1_1 0 -0.1
 xp_1_1 dp_1_1 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 vn_1_1 dn_1_1 0 0.1
 xn_1_1 dn_1_1 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+vp_1_2 dp_1_2 0 -0.1
+xp_1_2 dp_1_2 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2
+vn_0p42_1 dn_0p42_1 0 0.1
+xn_0p42_1 dn_0p42_1 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
 vp_0p42_20 dp_0p42_20 0 -0.1
 xp_0p42_20 dp_0p42_20 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 vn_0p42_20 dn_0p42_20 0 0.1
 xn_0p42_20 dn_0p42_20 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
-vp_100_0p5 dp_100_0p5 0 -0.1
-xp_100_0p5 dp_100_0p5 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5
-vp_100_1 dp_100_1 0 -0.1
-xp_100_1 dp_100_1 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1
+vp_25_0p5 dp_25_0p5 0 -0.1
+xp_25_0p5 dp_25_0p5 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5
+vp_10_1 dp_10_1 0 -0.1
+xp_10_1 dp_10_1 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
 
 * comparator pairs, sinks and sources
 vp_20_5 dp_20_5 0 -0.1
 xp_20_5 dp_20_5 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5
-vn_5_5 dn_5_5 0 0.1
-xn_5_5 dn_5_5 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5
-vn_10_20 dn_10_20 0 0.1
-xn_10_20 dn_10_20 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20
-vn_11p5_20 dn_11p5_20 0 0.1
-xn_11p5_20 dn_11p5_20 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=11.5 l=20
-vn_23_20 dn_23_20 0 0.1
-xn_23_20 dn_23_20 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=23 l=20
-vn_2_10 dn_2_10 0 0.1
-xn_2_10 dn_2_10 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10
-vp_25_1 dp_25_1 0 -0.1
-xp_25_1 dp_25_1 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1
-vp_36p25_1 dp_36p25_1 0 -0.1
-xp_36p25_1 dp_36p25_1 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=36.25 l=1
+vn_10_10 dn_10_10 0 0.1
+xn_10_10 dn_10_10 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+vn_5_20 dn_5_20 0 0.1
+xn_5_20 dn_5_20 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20
+vn_1_10 dn_1_10 0 0.1
+xn_1_10 dn_1_10 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10
+vp_22p5_1 dp_22p5_1 0 -0.1
+xp_22p5_1 dp_22p5_1 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1
+vp_32_1 dp_32_1 0 -0.1
+xp_32_1 dp_32_1 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1
 
 * bias
 vp_40_1 dp_40_1 0 -0.1
 xp_40_1 dp_40_1 g 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1
+vn_5_5 dn_5_5 0 0.1
+xn_5_5 dn_5_5 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5
 vn_4_1 dn_4_1 0 0.1
 xn_4_1 dn_4_1 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 
@@ -86,32 +88,34 @@ meas dc vgs_p_1_1 when i(vp_1_1)=1e-07 cross=1
 echo "vt_p_1_1 = $&vgs_p_1_1"
 meas dc vgs_n_1_1 when i(vn_1_1)=-1e-07 cross=1
 echo "vt_n_1_1 = $&vgs_n_1_1"
+meas dc vgs_p_1_2 when i(vp_1_2)=5e-08 cross=1
+echo "vt_p_1_2 = $&vgs_p_1_2"
+meas dc vgs_n_0p42_1 when i(vn_0p42_1)=-4.2e-08 cross=1
+echo "vt_n_0p42_1 = $&vgs_n_0p42_1"
 meas dc vgs_p_0p42_20 when i(vp_0p42_20)=2.1e-09 cross=1
 echo "vt_p_0p42_20 = $&vgs_p_0p42_20"
 meas dc vgs_n_0p42_20 when i(vn_0p42_20)=-2.1e-09 cross=1
 echo "vt_n_0p42_20 = $&vgs_n_0p42_20"
-meas dc vgs_p_100_0p5 when i(vp_100_0p5)=2e-05 cross=1
-echo "vt_p_100_0p5 = $&vgs_p_100_0p5"
-meas dc vgs_p_100_1 when i(vp_100_1)=1e-05 cross=1
-echo "vt_p_100_1 = $&vgs_p_100_1"
+meas dc vgs_p_25_0p5 when i(vp_25_0p5)=5e-06 cross=1
+echo "vt_p_25_0p5 = $&vgs_p_25_0p5"
+meas dc vgs_p_10_1 when i(vp_10_1)=1e-06 cross=1
+echo "vt_p_10_1 = $&vgs_p_10_1"
 meas dc vgs_p_20_5 when i(vp_20_5)=4e-07 cross=1
 echo "vt_p_20_5 = $&vgs_p_20_5"
-meas dc vgs_n_5_5 when i(vn_5_5)=-1e-07 cross=1
-echo "vt_n_5_5 = $&vgs_n_5_5"
-meas dc vgs_n_10_20 when i(vn_10_20)=-5e-08 cross=1
-echo "vt_n_10_20 = $&vgs_n_10_20"
-meas dc vgs_n_11p5_20 when i(vn_11p5_20)=-5.75e-08 cross=1
-echo "vt_n_11p5_20 = $&vgs_n_11p5_20"
-meas dc vgs_n_23_20 when i(vn_23_20)=-1.15e-07 cross=1
-echo "vt_n_23_20 = $&vgs_n_23_20"
-meas dc vgs_n_2_10 when i(vn_2_10)=-2e-08 cross=1
-echo "vt_n_2_10 = $&vgs_n_2_10"
-meas dc vgs_p_25_1 when i(vp_25_1)=2.5e-06 cross=1
-echo "vt_p_25_1 = $&vgs_p_25_1"
-meas dc vgs_p_36p25_1 when i(vp_36p25_1)=3.625e-06 cross=1
-echo "vt_p_36p25_1 = $&vgs_p_36p25_1"
+meas dc vgs_n_10_10 when i(vn_10_10)=-1e-07 cross=1
+echo "vt_n_10_10 = $&vgs_n_10_10"
+meas dc vgs_n_5_20 when i(vn_5_20)=-2.5e-08 cross=1
+echo "vt_n_5_20 = $&vgs_n_5_20"
+meas dc vgs_n_1_10 when i(vn_1_10)=-1e-08 cross=1
+echo "vt_n_1_10 = $&vgs_n_1_10"
+meas dc vgs_p_22p5_1 when i(vp_22p5_1)=2.25e-06 cross=1
+echo "vt_p_22p5_1 = $&vgs_p_22p5_1"
+meas dc vgs_p_32_1 when i(vp_32_1)=3.2e-06 cross=1
+echo "vt_p_32_1 = $&vgs_p_32_1"
 meas dc vgs_p_40_1 when i(vp_40_1)=4e-06 cross=1
 echo "vt_p_40_1 = $&vgs_p_40_1"
+meas dc vgs_n_5_5 when i(vn_5_5)=-1e-07 cross=1
+echo "vt_n_5_5 = $&vgs_n_5_5"
 meas dc vgs_n_4_1 when i(vn_4_1)=-4e-07 cross=1
 echo "vt_n_4_1 = $&vgs_n_4_1"
 .endc

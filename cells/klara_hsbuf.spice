@@ -6,9 +6,11 @@
 * pull_down releases the final NMOS early, so the final stage never crowbars
 xup_p pull_up on_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
-xup_n1 pull_up on_n up_stack gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
+* 4 um, not 20: this path opens the switch, and at a 1.4 V rail a 20 um stack
+* held each closure 70 to 100 us
+xup_n1 pull_up on_n up_stack gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
 + ad=0.25 as=0.25 pd=2 ps=2
-xup_n2 up_stack on_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
+xup_n2 up_stack on_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
 + ad=0.25 as=0.25 pd=2 ps=2
 xdown_p1 pull_down on_n down_stack vctl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 + ad=0.25 as=0.25 pd=2 ps=2

@@ -92,3 +92,78 @@ run does not exist yet and stands in ``signoff/pending``.
      - Every bin used is measured at each corner by a DC sweep before sizing.
      - Now, recorded outside CI: ``make thresholds`` writes the device threshold table (the power
        PMOS at 1.085 V at ss, 0 C).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed in the same way, from its netlists, its sign-off waveforms and runs at
+the ends of each range's span. The findings and what covers them in this version:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The low-side spread rows bounded only mean plus 3 sigma, which their negative points never
+       reach, so a point at -100 mV would have passed.
+     - major
+     - Every spread row holds both bounds (-40 and 40 mV); the comparators were re-sized for at
+       least 5 mV of margin at both ends.
+     - Now: ``switch_on`` with 30 samples, the four spread rows.
+   * - R13
+     - Range L lost reverse-charge control at both ends of its span (7.2 to 7.5% at a 2.5 V peak,
+       ff, 70 C; 5.6% at 1.1 V, tt), since the last closure outlasted the current's zero by the
+       sense node's fall from the rail.
+     - blocker
+     - A turn-off leg sinks one bias unit from the high-side sense node while the power gate is
+       low, and the gate buffer's opening path was shortened, so a closure ends in tens of
+       microseconds at any rail.
+     - Now: ``span_h`` and ``span_l`` at every corner (rows reverse_h_span, reverse_l_span).
+       Recorded outside CI: ``make mismatch``.
+   * - R14
+     - ngspice drops the bias resistor's temperature coefficient; with it the drain at ff, 70 C
+       was 97.1 nA.
+     - major
+     - The resistor's body is scaled by the corner's xpo_tc; the low-side comparators' static
+       currents were cut to bring the drain under 90 nA.
+     - Now: ``drain`` at ff_hot.
+   * - R15
+     - The bias started to only 27% at ff, 0 C from 0.75 V.
+     - major
+     - The floor at that crossing is 0.85 V, 130 mV under the power PMOS threshold there
+       (0.980 V); the whole circuit must start at both temperature crossings.
+     - Recorded outside CI: ``make crossings`` (bias, drain, switch_on and start-up at ss, 70 C
+       and ff, 0 C and at the passives' opposite corners).
+   * - R16
+     - Inputs below ground forward-bias every n+ diffusion and n-well on in.
+     - major
+     - Each such device has its own p+ guard ring to gnd, and an n-well ring on out separates the
+       power devices from the comparators.
+     - Now: ``klara_channel`` DRC and LVS in signoff/klara_channel.toml.
+   * - R17
+     - The switch closes 45 to 100 mV past its static point at the operating slope.
+     - minor
+     - The model fits the delay against slope and the minimum on-time.
+     - Later: the model bench; listed in ``signoff/pending``.
+   * - R18
+     - The high-side sink set cannot be drawn as one row.
+     - major
+     - The sinks are units of 5/20 um in a two-dimensional common-centroid array with a dummy
+       ring.
+     - Now: ``klara_channel`` LVS, and its area (klara_channel.area_um2).
+   * - R19
+     - The extracted channel costs three to five times the schematic's CPU time.
+     - major
+     - The channel is signed off on its own extraction with parallel fingers merged and shorted
+       dummies dropped (``make extract``), which matches the schematic.
+     - Now: every four-channel bench runs the merged extraction; the README gives the CI time.
+   * - R20
+     - An efficiency agreement of 2 points passes a model with no losses.
+     - major
+     - The model bench bounds loss, output, reverse charge and closures against the transistors.
+     - Later: the model bench; listed in ``signoff/pending``.

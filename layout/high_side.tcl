@@ -297,11 +297,11 @@ proc draw_klara_hsbuf {} {
     set xc 25.0
     hs_channel ch 9.0 1.3 {gnd pull_up gate on_n pull_down vctl}
 
-    # NMOS: pull-down driver and output device, then the l=20 stack
+    # NMOS: pull-down driver and output device, then the l=4 stack
     set n2a [hs_mos n 1 0.5 1 10.0 2.34]
     # xfinal_n is one finger of 3 um: its ring top is level with xdown_n's
     set n2b [hs_mos n 3 0.5 1 17.0 1.59]
-    set n1 [hs_mos n 0.42 20 2 $xc 6.38]
+    set n1 [hs_mos n 0.42 4 2 $xc 6.38]
     # PMOS: pull-up driver and output device, then the two l=20 stacks
     set p3a [hs_mos p 1 0.5 1 21.0 20.885]
     # xfinal_p is one finger of 6 um: its ring bottom is level with xup_p's
@@ -512,11 +512,12 @@ proc hs_jumper {x0 x1 y} {
 if {![info exists hs_hscomp_turn]} { set hs_hscomp_turn 270 }
 
 # ---------------------------------------------------------------------------
-# klara_hscomp, bottom up: the N row (delay cap, bias sink, the range L
+# klara_hscomp, bottom up: the N row (delay cap, bias sink, the turn-off
 # leg's sink and switch, range switches) facing channel C; the sink array,
 # whose buses reach down into C and up into A; channel A; the common-gate
 # pair, mirrored about the array's axis; channel B; the P row facing B (the
-# range L leg's NOR and the gain stage's NMOS on the left, then the PMOS).
+# turn-off leg's inverter NMOS and the gain stage's NMOS on the left, then
+# the PMOS).
 
 # one PMOS finger, w=20 along x, centred at x y with its strips lying
 # along x (turned a quarter); returns its pads (klara_device_pads)
@@ -606,7 +607,7 @@ proc draw_klara_hscomp {} {
     move to [klara_um [expr {3.93 - $ox}]] [klara_um [expr {$yr - $oy}]]
     select clear
     set cs [hs_mos n 1 10 1 13.5 $yr]
-    set osk [hs_mos n 5 20 1 31.18 $yr]
+    set osk [hs_mos n 5 5 1 31.18 $yr]
     set osw [hs_mos n 1 0.5 1 44.11 $yr {viagt 100}]
     set rng [hs_mos n 1 0.5 2 47.685 $yr {viagt 100}]
 
@@ -667,14 +668,15 @@ proc draw_klara_hscomp {} {
     hs_cg_wire $rep -1 gate_cg vctl
     hs_cg_wire $sen 1 sense in
 
-    # P row: the range L leg's NOR NMOS and the gain NMOS, each in its p+
-    # ring; the on_low stack with the bias diode, gain PMOS, pull-up limit
+    # P row: the turn-off leg's inverter NMOS and the gain NMOS, each in its
+    # p+ ring; the inverter PMOS with the bias diode, gain PMOS, pull-up limit
     lassign [dict get $sen pring] - - - ptop
     hs_channel B [expr {$ptop + 0.9}] 1.0 {vctl pull on_n pull_bias sense range on_low gnd gate}
     set yb [expr {[hs_ty B gate] + 0.25 + 0.7}]
-    set nlow [hs_mos n 0.42 1 2 19.53 [expr {$yb + 1.5}]]
+    set nlow [hs_mos n 0.42 1 1 19.53 [expr {$yb + 1.5}]]
     set gn [hs_mos n 1 1 1 23.86 [expr {$yb + 1.79}]]
-    set ch [hs_mos p 1 1 3 29.58 [expr {$yb + 1.985}]]
+    # its well abuts the gain PMOS's
+    set ch [hs_mos p 1 1 2 30.225 [expr {$yb + 1.985}]]
     set gp [hs_mos p 1 1 1 34.45 [expr {$yb + 1.985}]]
     set pl [hs_mos p 10 1 10 43.835 [expr {$yb + 6.485}]]
     # rings of the three wells joined on li; the pull-up limit's ties them to vctl
@@ -683,27 +685,22 @@ proc draw_klara_hscomp {} {
         klara_paint li [expr {[lindex [dict get $a ring] 2] - 0.085}] [expr {$y - 0.085}] \
             [expr {[lindex [dict get $b ring] 0] + 0.085}] [expr {$y + 0.085}]
     }
-    # xon_low_n1, xon_low_n2: gnd | on_low | gnd, gates gate and range
-    hs_tie $nlow 0
-    hs_tie $nlow 2
-    hs_sd $nlow 0 B gnd
-    hs_sd $nlow 1 B on_low
-    hs_sd $nlow 2 B gnd
+    # xon_low_n: on_low | gnd, gate gate
+    hs_tie $nlow 1
+    hs_sd $nlow 0 B on_low
+    hs_sd $nlow 1 B gnd
     hs_gate $nlow bot [hs_fx $nlow 0] B gate
-    hs_gate $nlow bot [hs_fx $nlow 1] B range
     # xgain_n: on_n | gnd, gate sense
     hs_tie $gn 1
     hs_sd $gn 0 B on_n
     hs_sd $gn 1 B gnd
     hs_gate $gn bot [hs_fx $gn 0] B sense
-    # xconvert_diode, xon_low_p1, xon_low_p2:
-    # pull_bias | vctl | on_low_stack | on_low, gates pull_bias, gate, range
+    # xconvert_diode, xon_low_p: pull_bias | vctl | on_low, gates pull_bias, gate
     hs_gate_strip $ch bot 0 1
     hs_sd $ch 0 B pull_bias
     hs_sd $ch 1 B vctl
-    hs_sd $ch 3 B on_low
+    hs_sd $ch 2 B on_low
     hs_gate $ch bot [hs_fx $ch 1] B gate
-    hs_gate $ch bot [hs_fx $ch 2] B range
     # xgain_p: pull | on_n, gate sense
     hs_sd $gp 0 B pull
     hs_sd $gp 1 B on_n

@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
-# Writes doc/thresholds.md from benches/thresholds.sp at the three sign-off corners.
+# Writes doc/thresholds.md from benches/thresholds.sp at the three sign-off corners and the two
+# temperature crossings.
 set -euo pipefail
 lib="$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice"
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-corners="tt:tt:27 ss_cold:ss:0 ff_hot:ff:70"
+corners="tt:tt:27 ss_cold:ss:0 ff_hot:ff:70 ss_hot:ss:70 ff_cold:ff:0"
 
 for entry in $corners; do
   IFS=: read -r name process temp <<<"$entry"
@@ -29,8 +30,8 @@ done
   echo "from a DC sweep of each device size used, with the kit's models (schematic, no mismatch)."
   echo "The 300 um PMOS and 60 um NMOS are the multi-finger switches (10 um fingers)."
   echo
-  echo "| Device | W (um) | L (um) | tt, 27 C (V) | ss, 0 C (V) | ff, 70 C (V) |"
-  echo "|---|---|---|---|---|---|"
+  echo "| Device | W (um) | L (um) | tt, 27 C (V) | ss, 0 C (V) | ff, 70 C (V) | ss, 70 C (V) | ff, 0 C (V) |"
+  echo "|---|---|---|---|---|---|---|---|"
   grep "^x[pn]_" benches/thresholds.sp | while read -r inst _ _ _ _ model w l _; do
     bin=${inst#x}
     case $model in *pfet*) type=pfet_g5v0d10v5 ;; *) type=nfet_g5v0d10v5 ;; esac

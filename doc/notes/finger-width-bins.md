@@ -20,9 +20,9 @@ Cause: the g5v0d10v5 models are binned on the device's w (0.42, 0.7, 0.75, 1, 1.
 The last row also shows that merging fingers into one device with w and nf summed changes the
 device: it matches neither the drawn fingers nor the schematic.
 
-Fix: layout/merge_fingers.py merges identical fingers as w=finger, m=count, which ngspice
-simulates exactly as the separate fingers (the merged klara_lscomp gives the same node voltages
-as Magic's 97-device netlist). Open: a mirror holds its ratio only if its reference is drawn in
-the same finger; with the pbias diode also in 0.89 um fingers the 28-finger replica carries
-2.86 nA, near the schematic's 2.77 nA. The schematic should give each matched device as its
-drawn finger and count (w=0.89 m=28), so that it simulates what is drawn.
+Fix: every matched device in the schematic is now written as it is drawn, with w for one finger
+and m for the count, and the mirrors keep wide fingers (the low-side sources are one finger of
+22.5 and 32 um, the high-side sinks units of 5 um like the nbias diode). layout/merge_fingers.py
+merges identical fingers as w=finger, m=count, which ngspice simulates exactly as the separate
+fingers. A pair written with m shares one mismatch draw sized for a single finger, so the
+common-gate pairs stay single fingers.
