@@ -50,5 +50,7 @@ crossings: extract
 	  < build/crossings.log > build/crossings.md
 
 mismatch: extract
-	signoff sim benches/mismatch.toml efficiency_h efficiency_l --samples 8 --out build/mismatch \
-	  | tee build/mismatch.log
+	signoff sim benches/mismatch.toml efficiency_h efficiency_l --corner ss_cold,ff_hot --samples 8 \
+	  --out build/mismatch | tee build/mismatch.log
+	python3 tools/record.py samples build/mismatch/spec eff_pct,reverse_pct,share_pct,hs_toggles,ls_toggles \
+	  > build/mismatch.md

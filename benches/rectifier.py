@@ -238,6 +238,19 @@ class Trim:
         return float(np.mean(self.cycle_means))
 
 
+def _local_secant(history, target):
+    """Secant through the last two runs where both lie on one side of the target, else None."""
+    if len(history) < 2:
+        return None
+    (ip_before, peak_before), (ip, peak) = history[-2], history[-1]
+    if (peak_before < target) != (peak < target) or ip == ip_before:
+        return None
+    slope = (peak - peak_before) / (ip - ip_before)
+    if not slope > 0:
+        return None
+    return ip + (target - peak) / slope
+
+
 def next_ip(history, target):
     """Secant between the nearest points on either side of the target, else from the last two.
 
@@ -252,9 +265,14 @@ def next_ip(history, target):
         low = min(below, key=lambda point: abs(point[0] - ip))
         high = min(above, key=lambda point: abs(point[0] - ip))
         if low[0] != high[0]:
-            step = low[0] + (target - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
             left, right = sorted((low[0], high[0]))
             margin = 0.1 * (right - left)
+            # the last two runs on one side give the local slope; an end of the bracket
+            # that lies in the other state of the floor would hold the secant near one end
+            local = _local_secant(history, target)
+            if local is not None and left + margin <= local <= right - margin:
+                return local
+            step = low[0] + (target - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
             if left + margin <= step <= right - margin:
                 return step
             return 0.5 * (left + right)

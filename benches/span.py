@@ -11,7 +11,7 @@ from rectifier import log, print_figure
 ENDS = ("min", "max")
 
 # settle cycles of a run from a discharged output
-DISCHARGED_SETTLE = 14
+DISCHARGED_SETTLE = 24
 
 # trim runs at the low end, hot and then discharged
 HOT_RUNS = 4

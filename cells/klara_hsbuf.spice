@@ -6,11 +6,11 @@
 * pull_down releases the final NMOS early, so the final stage never crowbars
 xup_p pull_up on_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
-* 4 um, not 20: this path opens the switch, and at a 1.4 V rail a 20 um stack
-* held each closure 70 to 100 us
-xup_n1 pull_up on_n up_stack gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
+* 20 um, not 4: this path opens the switch, and at ff, 70 C a 4 um stack let range L
+* close again at the tail of each window (3.4% reverse charge at a 1.0 V peak)
+xup_n1 pull_up on_n up_stack gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
 + ad=0.25 as=0.25 pd=2 ps=2
-xup_n2 up_stack on_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
+xup_n2 up_stack on_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
 + ad=0.25 as=0.25 pd=2 ps=2
 xdown_p1 pull_down on_n down_stack vctl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 + ad=0.25 as=0.25 pd=2 ps=2

@@ -35,18 +35,20 @@ xconvert_sink pull_bias nbias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10
 xconvert_diode pull_bias pull_bias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* turn-off leg: one bias unit of sink on the sense node while the power gate is low.
-* Without it, the node's fall from vctl to the gain stage's trip point sets how long a
-* closure outlasts the current's zero, which grows with the rail and, under mismatch,
-* gave up to 5.5% reverse charge. It follows the power gate, not on_n, so it engages
-* only once the switch is on and does not move the switch-on point.
+* turn-off leg: a quarter bias unit (5/20) of sink on the sense node while the power
+* gate is low, at both ranges. Without it, the node's fall from vctl to the gain stage's
+* trip point sets how long a closure outlasts the current's zero, which grows with the
+* rail (2.45% reverse charge at a 5 V peak at ss, 0 C). A full unit (5/5) ended range L
+* closures so early that they restarted at the window's tail at ff, 70 C (2.6%). It
+* follows the power gate, not on_n, so it engages only once the switch is on and does
+* not move the switch-on point.
 xon_low_p on_low gate vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 xon_low_n on_low gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
 + ad=0.25 as=0.25 pd=2 ps=2
 xon_switch sense on_low on_sink gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
-xon_sink on_sink nbias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5
+xon_sink on_sink nbias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20
 + ad=3 as=3 pd=11.2 ps=11.2
 
 * sense node load: minimum on-time as the node falls back to the gain-stage threshold.

@@ -120,9 +120,9 @@ the ends of each range's span. The findings and what covers them in this version
        ff, 70 C; 5.6% at 1.1 V, tt), since the last closure outlasted the current's zero by the
        sense node's fall from the rail.
      - blocker
-     - A turn-off leg sinks one bias unit from the high-side sense node while the power gate is
-       low, and the gate buffer's opening path was shortened, so a closure ends in tens of
-       microseconds at any rail.
+     - A turn-off leg sinks a quarter bias unit from the high-side sense node while the power
+       gate is low, at both ranges, so the last closure no longer waits for the node's fall
+       from the rail.
      - Now: ``span_h`` and ``span_l`` at every corner (rows reverse_h_span, reverse_l_span).
        Recorded outside CI: ``make mismatch``.
    * - R14

@@ -97,7 +97,28 @@ proc klara_orient_rect {orient r} {
 # dict sd {source/drain strips, left to right} gate {gate pads}
 # tap {the guard ring's tap contacts, each under li only}
 proc klara_device_pads {dev} {
-    set cell [dict get $dev cell]
+    lassign [klara_cell_pads [dict get $dev cell]] sd gate tap
+    lassign [dict get $dev origin] ox oy
+    set out {}
+    foreach key {sd gate tap} {
+        set rects {}
+        foreach r [set $key] {
+            lassign [klara_orient_rect [dict get $dev orient] $r] a b c d
+            lappend rects [list [klara_snap [expr {$a + $ox}]] [klara_snap [expr {$b + $oy}]] \
+                                [klara_snap [expr {$c + $ox}]] [klara_snap [expr {$d + $oy}]]]
+        }
+        dict set out $key [lsort -real -index 0 [lsort -real -index 1 $rects]]
+    }
+    return $out
+}
+
+# pads of a device cell in its own um, read once per cell: the generator
+# repaints a cell of the same parameters, and Magic flags a cell written
+# twice within one second as out of date
+set klara_pads_read [dict create]
+proc klara_cell_pads {cell} {
+    global klara_pads_read
+    if {[dict exists $klara_pads_read $cell]} { return [dict get $klara_pads_read $cell] }
     writeall force $cell
     set f [open $cell.mag]
     set text [read $f]
@@ -124,18 +145,8 @@ proc klara_device_pads {dev} {
                                [expr {($c + 12) * 0.005}] [expr {($d + 6) * 0.005}]]
         }
     }
-    lassign [dict get $dev origin] ox oy
-    set out {}
-    foreach key {sd gate tap} {
-        set rects {}
-        foreach r [set $key] {
-            lassign [klara_orient_rect [dict get $dev orient] $r] a b c d
-            lappend rects [list [klara_snap [expr {$a + $ox}]] [klara_snap [expr {$b + $oy}]] \
-                                [klara_snap [expr {$c + $ox}]] [klara_snap [expr {$d + $oy}]]]
-        }
-        dict set out $key [lsort -real -index 0 [lsort -real -index 1 $rects]]
-    }
-    return $out
+    dict set klara_pads_read $cell [list $sd $gate $tap]
+    return [list $sd $gate $tap]
 }
 
 # metal and cut layers of a via stack, bottom up

@@ -297,11 +297,11 @@ proc draw_klara_hsbuf {} {
     set xc 25.0
     hs_channel ch 9.0 1.3 {gnd pull_up gate on_n pull_down vctl}
 
-    # NMOS: pull-down driver and output device, then the l=4 stack
+    # NMOS: pull-down driver and output device, then the l=20 stack
     set n2a [hs_mos n 1 0.5 1 10.0 2.34]
     # xfinal_n is one finger of 3 um: its ring top is level with xdown_n's
     set n2b [hs_mos n 3 0.5 1 17.0 1.59]
-    set n1 [hs_mos n 0.42 4 2 $xc 6.38]
+    set n1 [hs_mos n 0.42 20 2 $xc 6.38]
     # PMOS: pull-up driver and output device, then the two l=20 stacks
     set p3a [hs_mos p 1 0.5 1 21.0 20.885]
     # xfinal_p is one finger of 6 um: its ring bottom is level with xup_p's
@@ -607,7 +607,7 @@ proc draw_klara_hscomp {} {
     move to [klara_um [expr {3.93 - $ox}]] [klara_um [expr {$yr - $oy}]]
     select clear
     set cs [hs_mos n 1 10 1 13.5 $yr]
-    set osk [hs_mos n 5 5 1 31.18 $yr]
+    set osk [hs_mos n 5 20 1 31.18 $yr]
     set osw [hs_mos n 1 0.5 1 44.11 $yr {viagt 100}]
     set rng [hs_mos n 1 0.5 2 47.685 $yr {viagt 100}]
 

@@ -638,7 +638,6 @@ set chan_status [catch {
     set bbox [chan_build]
     puts "klara_channel: bbox $bbox um"
     select top cell
-    writeall force
     gds write klara_channel.tmp.gds
     file rename -force klara_channel.tmp.gds klara_channel.gds
 } chan_msg]

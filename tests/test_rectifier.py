@@ -197,6 +197,14 @@ class NextIp(unittest.TestCase):
         self.assertGreater(step, 41.7e-6)
         self.assertLess(step, 52.7e-6)
 
+    def test_local_slope_inside_a_bracket(self):
+        # 67.5 uA reached the running state (1.366 V); the passive runs at 58.1 and 60.3 uA
+        # rise by 0.0169 V/uA, so their secant reaches 1.0 V at 64.86 uA
+        history = [(52.2e-6, 0.7735), (67.5e-6, 1.366), (58.1e-6, 0.885), (60.3e-6, 0.922)]
+        self.assertAlmostEqual(rectifier.next_ip(history, 1.0), 60.3e-6 + 0.078 / (0.037 / 2.2e-6),
+                               delta=1e-12)
+        self.assertAlmostEqual(rectifier.next_ip(history, 1.0), 64.9378e-6, delta=1e-9)
+
     def test_bisects_when_the_secant_hugs_an_end(self):
         history = [(40e-6, 0.999), (50e-6, 2.0)]
         self.assertAlmostEqual(rectifier.next_ip(history, 1.0), 45e-6, delta=1e-12)

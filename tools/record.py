@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Turns the figure lines of signoff sim logs into Markdown tables, one for each bench."""
+"""Turns the figure lines of signoff sim logs into Markdown tables, one for each bench, or
+the command logs of a mismatch run into one table of its samples."""
 
 import re
 import sys
+from pathlib import Path
 
 # "switch_on ss_hot vdd=1.0: hs_h_on=36.797, ..." or "drain ff_cold: drain_na=81.2, ..."
 LINE = re.compile(r"^(?P<bench>[a-z0-9_]+) (?P<where>[a-z0-9_]+(?: [a-z0-9_]+=[-0-9.]+)*): (?P<figures>.+)$")
@@ -40,9 +42,68 @@ def table(rows, names):
     return "\n".join(lines)
 
 
+# "eff_pct = 96.7303" in a bench command's log
+SAMPLE_FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+# build/mismatch/spec/efficiency_l/ss_cold_sample_7/command.log
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+)_sample_(?P<sample>[0-9]+)$")
+
+
+def sample_figures(text):
+    """{figure: value} from the last "name = value" lines of one command log."""
+    figures = {}
+    for line in text.splitlines():
+        match = SAMPLE_FIGURE.match(line.strip())
+        if match:
+            figures[match.group("name")] = float(match.group("value"))
+    if not figures:
+        raise RecordError("no figure lines")
+    return figures
+
+
+def samples(spec_dir, names):
+    """[(bench, corner, sample, {figure: value})] of every sample folder, in order."""
+    rows = []
+    for bench_dir in sorted(path for path in Path(spec_dir).iterdir() if path.is_dir()):
+        for folder in bench_dir.iterdir():
+            match = SAMPLE_FOLDER.match(folder.name)
+            if not match:
+                continue
+            log = folder / "command.log"
+            if not log.is_file():
+                raise RecordError(f"no command log in {folder}")
+            try:
+                figures = sample_figures(log.read_text())
+            except RecordError as error:
+                raise RecordError(f"{log}: {error}") from None
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise RecordError(f"{log}: no {', '.join(missing)}")
+            rows.append((bench_dir.name, match.group("corner"), int(match.group("sample")), figures))
+    if not rows:
+        raise RecordError(f"no sample folders under {spec_dir}")
+    return sorted(rows, key=lambda row: row[:3])
+
+
+def samples_table(rows, names):
+    lines = ["| Bench | Corner | Sample | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
+    for bench, corner, sample, figures in rows:
+        cells = [f"{figures[name]:g}" for name in names]
+        lines.append(f"| {bench} | {corner} | {sample} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main(arguments):
+    if len(arguments) == 3 and arguments[0] == "samples":
+        try:
+            names = arguments[2].split(",")
+            print(samples_table(samples(arguments[1], names), names))
+        except (RecordError, OSError) as error:
+            print(f"record: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(arguments) < 2 or len(arguments) % 2:
-        print("usage: record.py BENCH FIGURE,FIGURE... [BENCH FIGURES...] < LOGS", file=sys.stderr)
+        print("usage: record.py BENCH FIGURE,FIGURE... [BENCH FIGURES...] < LOGS\n"
+              "       record.py samples SPEC_DIR FIGURE,FIGURE...", file=sys.stderr)
         return 2
     try:
         benches = parse(sys.stdin.read().splitlines())

@@ -22,5 +22,28 @@ Tried, in order:
 - Twice that leg with the opening path at 0.42/2 um: range H at most 0.70%, but range L rose
   to 2.66%, since the shorter closures start more often at the tail of the window.
 
-Kept: the third. The leg follows the power gate at both ranges; RANGE now only switches the
+The third was kept at first, and on the extracted channel it failed at ff, 70 C: reverse_l read
+2.61% and the range L span 2.46% at its 1.0 V end, where the closures restart at the tail of the
+window. Then, on the extracted channel, one bench and corner each:
+- The quarter leg at range L only, opening path 0.42/20 um: range L held at every corner (at most
+  0.12%), but the range H span read 2.45% at its 5 V end at ss, 0 C.
+- The quarter leg at both ranges, opening path 0.42/4 um: range H span at ss, 0 C 0.36%, but at
+  ff, 70 C reverse_l 1.55% and the range L span 3.44% at its 1.0 V end.
+- The quarter leg at both ranges, opening path 0.42/20 um: range H span at ss, 0 C 0.44%, at
+  ff, 70 C reverse_l 0.65% and the range L span 0.28%.
+
+Kept: the last. The leg follows the power gate at both ranges; RANGE only switches the
 high-side sink legs.
+
+It still misses under mismatch at ss, 0 C: 3 of 8 range L samples read 2.1 to 4.5% (the
+mismatch record of the channel). In the worst sample one channel closes a third time with its
+electrode 35 mV above the output, just before its peak, and the closure lasts 72 us, so the
+electrode's current reverses through the closed switch for most of it. Closures at range L and
+ss, 0 C last 60 to 100 us; to stay under 2% a closure begun at the peak must end within about
+40 us. Tried on the extracted channel, eight samples of range L at ss, 0 C each:
+- Opening path 0.42/8 um: 4 of 8 over 2%, at most 3.35% (ff, 70 C: reverse_l 0.73%, span 0.07%).
+- Leg at half a unit (5/10), opening path 0.42/20 um: 6 of 8, at most 5.41%.
+- Leg 5/10, opening path 0.42/8 um: 2 of 8, at most 4.18%.
+
+None holds every sample; the closure's length at a 1.4 V rail, not the leg or the opening path
+alone, sets the reverse charge. The miss is listed in the pending list with its figure.
