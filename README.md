@@ -26,47 +26,83 @@ active low-side diode in place of its inverter comparators.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one whole run of
-`signoff run signoff/klara.toml` on this version (report in `build/signoff/klara/report.json`).
-Range H is driven to a 4.0 V electrode peak and range L to 1.5 V, with a 47 kOhm and 100 nF load.
+The channel is drawn (`layout/klara_channel.tcl`, below) and every four-channel bench runs its
+extraction with parallel fingers merged; the block benches (switch_on, drain, bias) run the
+leaves' schematics, with the drain bench on the extracted channel too. Every figure in this
+table comes from the whole CI run of `make test` on this version (report in
+`build/signoff/klara/report.json`). Range H is driven to a 4.0 V electrode peak and range L to
+1.5 V, with a 47 kOhm and 100 nF load; the span rows drive 2.5 and 5.0 V (range H) and 1.0 and
+2.5 V (range L) and give the worse end.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_tt: vcr, range H | at least 0.95 | 0.975 | | |
-| function: share_pct, range L | at least 90% | 99.8% | 99.8% | 99.8% |
-| eff_h: efficiency, range H | at least 90% | 98.4% | 98.7% | 98.1% |
-| eff_l: efficiency, range L | at least 75% | 97.5% | 97.6% | 97.3% |
-| eff_h_stretch (stretch) | at least 95% | 98.4% | | |
-| iq_h: control current, range H | at most 4 uA | 0.60 uA | | |
-| reverse_h | at most 2% | 0.16% | 0.18% | 0.19% |
-| reverse_l | at most 2% | 0.30% | 0.18% | 0.13% |
-| drain: idle drain at 4 V, worse range | at most 100 nA | | | 87 nA |
-| hs_on_spread_h: mean + 3 sigma, 30 samples | at most 40 mV | 34.3 mV | | |
-| hs_on_spread_l | at most 40 mV | 38.9 mV | | |
-| ls_on_spread_h | at most 40 mV | -17.8 mV | | |
-| ls_on_spread_l | at most 40 mV | -12.5 mV | | |
-| startup: cycles to 90%, range L | at most 20 | 5 | 8 | 4 |
-| bias_start: bias current at vfloor | at least 50% | 64.9% | 64.6% | 66.3% |
-| model_agreement, ripple_stretch | | not built | | |
+| Row | Source | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_tt: vcr, range H | extracted | at least 0.95 | 0.973 | | |
+| function: share_pct, range L | extracted | at least 90% | 99.7% | 99.8% | 99.6% |
+| eff_h: efficiency, range H | extracted | at least 90% | 98.4% | 98.6% | 97.9% |
+| eff_l: efficiency, range L | extracted | at least 75% | 96.9% | 96.9% | 96.9% |
+| eff_h_stretch (stretch) | extracted | at least 95% | 98.4% | | |
+| iq_h: control current, range H | extracted | at most 4 uA | 0.57 uA | | |
+| reverse_h | extracted | at most 2% | 0.06% | 0.08% | 0.05% |
+| reverse_l | extracted | at most 2% | 0.46% | 0.21% | 0.65% |
+| reverse_h_span | extracted | at most 2% | 0.37% | 0.44% | 0.11% |
+| reverse_l_span | extracted | at most 2% | 0.08% | 0.09% | 0.28% |
+| drain: idle drain at 4 V, worse range | extracted | at most 100 nA | | | 89.4 nA |
+| hs_on_spread_h: mean -/+ 3 sigma, 30 samples | schematic | -40 to 40 mV | +27.5 mV | | |
+| hs_on_spread_l | schematic | -40 to 40 mV | +31.7 mV | | |
+| ls_on_spread_h | schematic | -40 to 40 mV | -32.6 mV | | |
+| ls_on_spread_l | schematic | -40 to 40 mV | -28.8 mV | | |
+| startup: cycles to 90%, range L | extracted | at most 20 | 5 | 12 | 4 |
+| bias_start: bias current at vfloor | schematic | at least 50% | 64.9% | 64.7% | 66.3% |
+| klara_channel eff_h (its own row) | extracted | at least 90% | 98.4% | | |
+| model_agreement, ripple_stretch | | | not built | | |
 
-The low-side points have a mean of -27 mV (range H) and -24.5 mV (range L) and a sigma of 3.1 and
-4.0 mV; the high-side points +29.5 mV and +32.6 mV, sigma 1.6 and 2.1 mV. The efficiency benches
-also print the closures per window: 8 to 11 HS and 11 to 15 LS at range H, 2 to 4 HS and 4 to 11
-LS at range L. Open rows and the parts not built yet are listed in `signoff/pending`.
+The spread rows give the end nearer its bound. Range L's span has no steady state at exactly a
+1.0 V peak at tt and ss_cold: the same drive holds either the running state or the passive one, and
+the peak jumps between them. The bench then gives the lowest settled state above 1.0 V: at tt the
+running state at a 1.175 V peak (output 0.91 V), at ss_cold, where the control cannot run (R5),
+the passive state at a 1.034 V peak (output 0.40 V, reverse charge 0.006%). Open rows, the misses
+of the crossing and mismatch records and the parts not built yet are listed in `signoff/pending`.
+The records outside CI are "Crossings" (`make crossings`) and "Mismatch record" (`make mismatch`),
+and the design note "The channel before and after extraction" compares the two at tt; all are
+listed under Documents.
+
+### Idle drain by part
+
+From `signoff sim signoff/klara.toml drain_parts --corner ff_hot` (schematic leaves, range H,
+inputs at 0 V, output at 4 V), each part of the four channels on its own ammeter. The drain
+row above reads 89.4 nA on the extracted channel.
+
+| Part | Drain |
+|---|---|
+| bias | 9.5 nA |
+| four high-side comparators | 29.3 nA |
+| four high-side buffers | 1.5 nA |
+| four low-side comparators | 47.6 nA |
+| four low-side buffers | 0.7 nA |
+| switch, well and junction leakage | 0.4 nA |
+| total | 88.9 nA |
 
 ## Use
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`,
-the sign-off command installed on the design machines. Its last line is the verdict, and only
-SIGNOFF PASS is signed off; while rows stand in `signoff/pending` a whole run ends in SIGNOFF OPEN.
+The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3
+with NumPy, and `signoff`, the sign-off command installed on the design machines. Its last line
+is the verdict, and only SIGNOFF PASS is signed off; while rows stand in `signoff/pending` a
+whole run ends in SIGNOFF OPEN.
 
 ```
-make main    # four-channel range H bench at the typical corner, printing its figures
-make test    # the project's unit tests, then the whole sign-off run
+make main       # four-channel range H bench at the typical corner, on the extracted channel
+make test       # the project's unit tests, then the whole sign-off run
+make layout     # the drawn channel, build/layout/klara_channel.gds
+make extract    # its extraction, matched, then its fingers merged
+make crossings  # record outside CI: the blocks at the corners' crossings and the rails
+make mismatch   # record outside CI: eight mismatch seeds of both ranges at ss_cold and ff_hot
 ```
 
 `make thresholds` rewrites the device threshold table in `doc/thresholds.md`. CI runs `.ci/run`,
-which installs what the project uses and calls `make test`.
+which installs what the project uses and calls `make test`. That runs two configurations:
+`signoff/klara_channel.toml` (the drawn channel: DRC in both of the kit's decks, LVS,
+capacitance-only extraction, its own locked row and the layout fault) and `signoff/klara.toml`
+(every row of the specification, on the extracted channel, and the circuit fault).
 
 ## Cells
 
@@ -76,11 +112,11 @@ in1 in2 in3 in4 out vctl range gnd; RANGE is strapped to vctl for range H and to
 | Cell | Ports | Content |
 |---|---|---|
 | klara | in1 in2 in3 in4 out vctl range gnd | four channels and the bias |
-| klara_channel | in out vctl range nbias pbias gnd | the eight leaves below, with estimated wire loads |
+| klara_channel | in out vctl range nbias pbias gnd | the eight leaves below; drawn, see Layout |
 | klara_pswitch | in out gate well | 300/0.5 um power PMOS in 30 fingers |
 | klara_wellsel | in out well | cross-connected PMOS pair, well at the higher of in and out |
 | klara_gatehold | in out gate gnd | grounds the power gate from in while out is still low |
-| klara_hscomp | in vctl range nbias gnd on_n | common-gate stage and inverting gain stage; on_n low turns the PMOS on |
+| klara_hscomp | in vctl range nbias gnd on_n gate | common-gate stage, inverting gain stage, and a turn-off leg that follows gate; on_n low turns the PMOS on |
 | klara_hsbuf | on_n gate vctl gnd | skewed first stage, on_n latch and final stage; non-inverting |
 | klara_nswitch | in gate_ls gnd | 60/0.5 um low-side NMOS in 6 fingers |
 | klara_lscomp | in vctl pbias gnd on_ls | common-gate stage and inverting gain stage; on_ls high turns the NMOS on |
@@ -90,18 +126,36 @@ in1 in2 in3 in4 out vctl range gnd; RANGE is strapped to vctl for range H and to
 klara_gatehold is an addition to the plan's blocks: without it the power gates float up with their
 electrodes at start-up and the output never starts (see `doc/notes/start-up-gate-float.md`).
 
+## Layout
+
+![klara_channel layout](doc/plots/klara_channel_layout.png)
+
+`layout/klara_channel.tcl` draws the channel in Magic with the kit's device generators and
+straight wires, from one script a block (`layout/power.tcl`, `layout/high_side.tcl`,
+`layout/low_side.tcl`, with `layout/common.tcl`). It follows the plan's floorplan, turned to
+fit: the power PMOS at the top, the comparators and buffers in an n-well ring on out, and the
+NMOS switch at the bottom. Its area, klara_channel.area_um2, is 33,939 um2 (about 140 by 248
+um), over the plan's 150 by 150 um. The high-side sinks sit in a two-dimensional common-centroid
+array with a dummy ring, the high-side common-gate pair in two mirrored n-wells, and every n+
+diffusion and n-well on in has its own p+ guard ring to gnd. Every port is labelled on metal in
+the top cell. `layout/merge_fingers.py` merges Magic's parallel fingers and drops its shorted
+dummies, keeping Magic's capacitance; the merged netlist still matches the schematic.
+
 ## CI time
 
-The whole run above took 12.5 minutes on 8 cores and 52 CPU minutes, the sum of every run that
-signoff makes. Its parts, in CPU seconds from the run logs: efficiency_h 350 to 460 s a corner
-(two trim runs of 5 cycles, 35 to 46 s a cycle of the four-channel deck), efficiency_l 100 to 240 s
-a corner (10 to 24 s a cycle), startup 280 to 640 s a corner (its own trim and 28 cycles from a
-discharged output, 7 to 17 s a cycle), switch_on 30 mismatch samples of about 3 s, and drain and
-bias a few seconds each. The model bench and the planted faults are not built yet and will add to
-this.
+The whole CI run above (`bash .ci/run` on a clean clone, with an empty HOME) took 23.4 minutes
+of wall time on 8 cores and 85 CPU minutes, the sum of every run that signoff makes. Its largest
+parts, in ngspice CPU seconds from the run logs, summed over the three corners: span_l 1,938 s
+(tt alone 1,110 s, ten trim runs at the bistable low end, the longest single run and so the wall
+time's floor), startup 1,082 s, span_h 945 s, efficiency_h 533 s and efficiency_l 309 s. The
+drawn channel's configuration (DRC, LVS, extraction, its row and its fault) took 3 minutes, most
+of it its one efficiency run; switch_on, drain and bias take a few seconds a run. On 2 cores the
+same 85 CPU minutes would come to about 45 minutes of wall time; that was not run.
 
 ## Documents
 
-- `doc/design_review.rst`: the review findings R1 to R11 and what covers each.
-- `doc/thresholds.md`: device thresholds of every bin used, at the three corners.
-- `doc/notes/`: each design failure met, with its cause and fix.
+- `doc/design_review.rst`: the review findings R1 to R20 and what covers each.
+- `doc/thresholds.md`: device thresholds of every bin used, at the sign-off corners and their crossings.
+- `doc/crossings.md`: Crossings, the record of `make crossings`.
+- `doc/mismatch.md`: Mismatch record, the record of `make mismatch`.
+- `doc/notes/`: each design failure met, with its cause and fix, and the channel before and after extraction.
