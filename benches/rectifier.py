@@ -238,12 +238,10 @@ class Trim:
         return float(np.mean(self.cycle_means))
 
 
-def _local_secant(history, target):
-    """Secant through the last two runs where both lie on one side of the target, else None."""
-    if len(history) < 2:
-        return None
-    (ip_before, peak_before), (ip, peak) = history[-2], history[-1]
-    if (peak_before < target) != (peak < target) or ip == ip_before:
+def _secant(before, last, target):
+    """Current where the line through two rising runs reaches the target, else None."""
+    (ip_before, peak_before), (ip, peak) = before, last
+    if ip == ip_before:
         return None
     slope = (peak - peak_before) / (ip - ip_before)
     if not slope > 0:
@@ -269,9 +267,10 @@ def next_ip(history, target):
             margin = 0.1 * (right - left)
             # the last two runs on one side give the local slope; an end of the bracket
             # that lies in the other state of the floor would hold the secant near one end
-            local = _local_secant(history, target)
-            if local is not None and left + margin <= local <= right - margin:
-                return local
+            if len(history) > 1 and (history[-2][1] < target) == (peak < target):
+                local = _secant(history[-2], history[-1], target)
+                if local is not None and left + margin <= local <= right - margin:
+                    return local
             step = low[0] + (target - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
             if left + margin <= step <= right - margin:
                 return step
@@ -279,12 +278,8 @@ def next_ip(history, target):
     distinct = [point for point in history[:-1] if point[0] != ip]
     if not distinct:
         return scaled
-    ip_before, peak_before = distinct[-1]
-    slope = (peak - peak_before) / (ip - ip_before)
-    if not slope > 0:
-        return scaled
-    secant = ip + (target - peak) / slope
-    if not 0.5 * scaled < secant < 2 * scaled:
+    secant = _secant(distinct[-1], history[-1], target)
+    if secant is None or not 0.5 * scaled < secant < 2 * scaled:
         return scaled
     return secant
 

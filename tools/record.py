@@ -6,9 +6,10 @@ import re
 import sys
 from pathlib import Path
 
+NUMBER = r"-?[0-9.]+(?:e[-+]?[0-9]+)?"
 # "switch_on ss_hot vdd=1.0: hs_h_on=36.797, ..." or "drain ff_cold: drain_na=81.2, ..."
 LINE = re.compile(r"^(?P<bench>[a-z0-9_]+) (?P<where>[a-z0-9_]+(?: [a-z0-9_]+=[-0-9.]+)*): (?P<figures>.+)$")
-FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+)=(?P<value>-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+FIGURE = re.compile(rf"^(?P<name>[a-z0-9_]+)=(?P<value>{NUMBER})$")
 
 
 class RecordError(ValueError):
@@ -43,7 +44,7 @@ def table(rows, names):
 
 
 # "eff_pct = 96.7303" in a bench command's log
-SAMPLE_FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+SAMPLE_FIGURE = re.compile(rf"^(?P<name>[a-z0-9_]+) = (?P<value>{NUMBER})$")
 # build/mismatch/spec/efficiency_l/ss_cold_sample_7/command.log
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+)_sample_(?P<sample>[0-9]+)$")
 
