@@ -143,14 +143,17 @@ dummies, keeping Magic's capacitance; the merged netlist still matches the schem
 
 ## CI time
 
-The whole CI run above (`bash .ci/run` on a clean clone, with an empty HOME) took 23.4 minutes
-of wall time on 8 cores and 85 CPU minutes, the sum of every run that signoff makes. Its largest
-parts, in ngspice CPU seconds from the run logs, summed over the three corners: span_l 1,938 s
-(tt alone 1,110 s, ten trim runs at the bistable low end, the longest single run and so the wall
-time's floor), startup 1,082 s, span_h 945 s, efficiency_h 533 s and efficiency_l 309 s. The
-drawn channel's configuration (DRC, LVS, extraction, its row and its fault) took 3 minutes, most
-of it its one efficiency run; switch_on, drain and bias take a few seconds a run. On 2 cores the
-same 85 CPU minutes would come to about 45 minutes of wall time; that was not run.
+Two whole CI runs (`bash .ci/run` on a clean clone, with an empty HOME, on the last two versions,
+whose circuits and benches' results are equal) took 23.4 and 28.2 minutes of wall time on 8 cores
+and 85 and 102 CPU minutes, the sum of every run that signoff makes; every figure and every trim
+run was the same, and each cycle took about 20% longer in the second. The table above is the first
+run's. Its largest parts, in ngspice CPU seconds from the first run's logs, summed over the three
+corners: span_l 1,938 s (tt alone 1,110 s, 1,323 s in the second run, ten trim runs at the
+bistable low end, the longest single run and so the wall time's floor), startup 1,082 s, span_h
+945 s, efficiency_h 533 s and efficiency_l 309 s. The drawn channel's configuration (DRC, LVS,
+extraction, its row and its fault) took about 3 minutes, most of it its one efficiency run;
+switch_on, drain and bias take a few seconds a run. On 2 cores the same 85 to 102 CPU minutes
+would come to about 45 to 55 minutes of wall time; that was not run.
 
 ## Documents
 
