@@ -49,22 +49,25 @@ run does not exist yet and stands in ``signoff/pending``.
      - major
      - Points at +30 mV (HS) and -30 mV (LS); the common-gate pair, the sink pair and the RANGE
        legs are at least 25 um2 each.
-     - Now: ``switch_on`` with 30 mismatch samples (four spread rows). Later: the wrong-sign
-       probability in the datasheet.
+     - Now: ``switch_on`` with 30 mismatch samples (four spread rows), and the wrong-sign
+       probability from their sigma in the datasheet.
    * - R5
      - Range L at a 1.0 V peak, ss, 0 C: the gate cannot go below ground, so the PMOS carries
        about 5 uA where the window needs 52 uA.
      - major
      - None within g5v0d10v5 devices gated from ground; the datasheet gives the measured floor
        of range L for running and for start-up at each corner.
-     - Later: the peak sweep (a make target) and the datasheet.
+     - Now, outside CI: ``make peaks`` (Peak sweep of range L) gives the running and start-up
+       floors at each corner, and the datasheet lists them.
    * - R6
      - A light load lets the output rise past the gate rating (5.5 V at 490 kOhm at the 4 V
        drive).
      - major
      - The datasheet gives 5.5 V as the absolute maximum on out and the minimum load at each
        peak.
-     - Later: the model's load sweep and the datasheet.
+     - Now, outside CI: ``make load-sweep`` on the model (Loss and error model) gives the
+       output against load and the smallest load that keeps out under 5.5 V at each drive, and
+       the datasheet lists them.
    * - R7
      - The plan's CI time left out the trims, the model's own runs and the faults' reruns.
      - major
@@ -149,7 +152,8 @@ the ends of each range's span. The findings and what covers them in this version
      - The switch closes 45 to 100 mV past its static point at the operating slope.
      - minor
      - The model fits the delay against slope and the minimum on-time.
-     - Later: the model bench; listed in ``signoff/pending``.
+     - Now: the ``model`` bench fits the points at 0.2, 4 and 11 mV/us on the extracted channel
+       at every corner and prints the point at the operating slope, which the datasheet gives.
    * - R18
      - The high-side sink set cannot be drawn as one row.
      - major
@@ -166,4 +170,6 @@ the ends of each range's span. The findings and what covers them in this version
      - An efficiency agreement of 2 points passes a model with no losses.
      - major
      - The model bench bounds loss, output, reverse charge and closures against the transistors.
-     - Later: the model bench; listed in ``signoff/pending``.
+     - Now: the ``model`` bench prints the four figures and project goals in
+       signoff/klara.toml bound them at every corner; a goal still missed stands in
+       ``signoff/pending`` with its figure.

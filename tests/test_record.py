@@ -31,6 +31,65 @@ class Parse(unittest.TestCase):
         text = record.table([("tt", {"a": 1.5})], ["a", "b"])
         self.assertIn("| tt | 1.5 | missing |", text)
 
+    def test_failed_command_stands_as_failed(self):
+        lines = ["peaks tt vpk_l=1.0: the command of bench peaks exited with 1: settled = 1; see x/command.log",
+                 "peaks tt vpk_l=1.1: peak_v=1.1, running=1"]
+        rows = record.parse(lines)["peaks"]
+        self.assertEqual(rows[0], ("tt vpk_l=1.0", None))
+        text = record.table(rows, ["peak_v", "running"])
+        self.assertIn("| tt vpk_l=1.0 | failed | failed |", text)
+        self.assertIn("| tt vpk_l=1.1 | 1.1 | 1 |", text)
+
+
+def peak_line(corner, peak, running, started, at_target=1):
+    return (f"peaks {corner} vpk_l={peak}: peak_v={peak}, at_target={at_target}, "
+            f"running={running}, started={started}")
+
+
+class Floors(unittest.TestCase):
+    LINES = [peak_line("tt", "1.0", 1, 0, at_target=0), peak_line("tt", "1.1", 0, 0),
+             peak_line("tt", "1.2", 1, 1), peak_line("tt", "1.3", 1, 1),
+             peak_line("ss_cold", "1.0", 0, 0), peak_line("ss_cold", "1.3", 1, 0),
+             "peaks ss_cold vpk_l=1.2: the command of bench peaks exited with 1: x; see y",
+             peak_line("ss_cold", "1.4", 1, 1), peak_line("ff_hot", "1.0", 0, 0),
+             peak_line("ff_hot", "1.5", 0, 0), peak_line("sf", "1.0", 1, 1)]
+
+    def floors(self, lines):
+        return record.floors_table(record.parse(lines)["peaks"], ["running", "started"])
+
+    def test_known_floors(self):
+        text = self.floors(self.LINES)
+        self.assertIn("| tt | 1.2 | 1.2 | none |", text)
+        self.assertIn("| ss_cold | 1.3 | 1.4 | 1.2 |", text)
+        self.assertIn("| ff_hot | none in the sweep | none in the sweep | none |", text)
+        self.assertIn("| sf | 1.0 | 1.0 | none |", text)
+
+    def test_either_order(self):
+        text = self.floors(list(reversed(self.LINES)))
+        self.assertIn("| tt | 1.2 | 1.2 | none |", text)
+        self.assertIn("| ss_cold | 1.3 | 1.4 | 1.2 |", text)
+
+    def test_no_swept_value_fails(self):
+        with self.assertRaises(record.RecordError):
+            self.floors(["peaks tt: peak_v=1.0, at_target=1, running=1, started=1"])
+
+    def test_two_swept_parameters_fail(self):
+        lines = [peak_line("tt", "1.0", 1, 1), "peaks tt vdd=4.0: at_target=1, running=1, started=1"]
+        with self.assertRaises(record.RecordError):
+            self.floors(lines)
+
+    def test_missing_flag_fails(self):
+        with self.assertRaises(record.RecordError):
+            self.floors(["peaks tt vpk_l=1.0: peak_v=1.0, at_target=1, running=1"])
+
+    def test_garbled_flag_fails(self):
+        with self.assertRaises(record.RecordError):
+            self.floors([peak_line("tt", "1.0", 2, 1)])
+
+    def test_repeated_case_fails(self):
+        with self.assertRaises(record.RecordError):
+            self.floors([peak_line("tt", "1.0", 1, 1), peak_line("tt", "1.0", 0, 0)])
+
 
 class Samples(unittest.TestCase):
     def write(self, root, bench, folder, text):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Turns the figure lines of signoff sim logs into Markdown tables, one for each bench, or
-the command logs of a mismatch run into one table of its samples."""
+the command logs of a mismatch run into one table of its samples, or a peak sweep's log
+into a table of its floors."""
 
 import re
 import sys
@@ -10,6 +11,10 @@ NUMBER = r"-?[0-9.]+(?:e[-+]?[0-9]+)?"
 # "switch_on ss_hot vdd=1.0: hs_h_on=36.797, ..." or "drain ff_cold: drain_na=81.2, ..."
 LINE = re.compile(r"^(?P<bench>[a-z0-9_]+) (?P<where>[a-z0-9_]+(?: [a-z0-9_]+=[-0-9.]+)*): (?P<figures>.+)$")
 FIGURE = re.compile(rf"^(?P<name>[a-z0-9_]+)=(?P<value>{NUMBER})$")
+# "peaks tt vpk_l=1.0: the command of bench peaks exited with 1: ...; see .../command.log"
+FAILED = "the command of bench "
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class RecordError(ValueError):
@@ -17,10 +22,16 @@ class RecordError(ValueError):
 
 
 def parse(lines):
-    """{bench: [(where, {figure: value})]} from the lines that carry figures."""
+    """{bench: [(where, {figure: value})]} from the lines that carry figures.
+
+    A run whose command failed stands as (where, None).
+    """
     benches = {}
     for line in lines:
         match = LINE.match(line.strip())
+        if match and match.group("figures").startswith(FAILED):
+            benches.setdefault(match.group("bench"), []).append((match.group("where"), None))
+            continue
         if not match or "=" not in match.group("figures"):
             continue
         figures = {}
@@ -38,8 +49,56 @@ def parse(lines):
 def table(rows, names):
     lines = ["| Corner | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for where, figures in rows:
-        cells = [f"{figures[name]:g}" if name in figures else "missing" for name in names]
+        if figures is None:
+            cells = ["failed"] * len(names)
+        else:
+            cells = [f"{figures[name]:g}" if name in figures else "missing" for name in names]
         lines.append(f"| {where} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def sweep(rows):
+    """(parameter, {corner: [(value, figures)]}, {value: as written}) of rows that each name a
+    corner and one swept value."""
+    parameters = set()
+    cases = {}
+    written = {}
+    for where, figures in rows:
+        words = where.split()
+        if len(words) != 2 or words[1].count("=") != 1:
+            raise RecordError(f"{where!r} names no corner and one swept value")
+        parameter, text = words[1].split("=")
+        try:
+            value = float(text)
+        except ValueError:
+            raise RecordError(f"{where!r}: {text!r} is not a number") from None
+        parameters.add(parameter)
+        cases.setdefault(words[0], []).append((value, figures))
+        written[value] = text
+    if len(parameters) != 1:
+        raise RecordError("the rows sweep " + (", ".join(sorted(parameters)) or "nothing"))
+    return parameters.pop(), cases, written
+
+
+def floors_table(rows, flags):
+    """Lowest swept value at which each flag holds at its target, for each corner."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import measure
+    import peaks
+
+    parameter, cases, written = sweep(rows)
+    lines = ["| Corner | " + " | ".join(f"lowest {parameter} with {flag}" for flag in flags) + " | failed |",
+             "|---|" + "---|" * (len(flags) + 1)]
+    for corner, corner_cases in cases.items():
+        cells = []
+        for flag in flags:
+            try:
+                value = peaks.floor(corner_cases, flag)
+            except measure.MeasureError as error:
+                raise RecordError(f"{corner}: {error}") from None
+            cells.append("none in the sweep" if value is None else written[value])
+        failed = [written[value] for value, figures in corner_cases if figures is None]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " | " + (", ".join(failed) or "none") + " |")
     return "\n".join(lines)
 
 
@@ -102,9 +161,20 @@ def main(arguments):
             print(f"record: {error}", file=sys.stderr)
             return 1
         return 0
+    if len(arguments) == 3 and arguments[0] == "floors":
+        try:
+            benches = parse(sys.stdin.read().splitlines())
+            if arguments[1] not in benches:
+                raise RecordError(f"no lines of bench {arguments[1]}")
+            print(f"floors:\n\n{floors_table(benches[arguments[1]], arguments[2].split(','))}")
+        except RecordError as error:
+            print(f"record: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(arguments) < 2 or len(arguments) % 2:
         print("usage: record.py BENCH FIGURE,FIGURE... [BENCH FIGURES...] < LOGS\n"
-              "       record.py samples SPEC_DIR FIGURE,FIGURE...", file=sys.stderr)
+              "       record.py samples SPEC_DIR FIGURE,FIGURE...\n"
+              "       record.py floors BENCH FLAG,FLAG... < LOGS", file=sys.stderr)
         return 2
     try:
         benches = parse(sys.stdin.read().splitlines())

@@ -1,0 +1,1 @@
+"""KLARA loss and error model: fitted blocks integrated cycle by cycle."""

@@ -1,0 +1,159 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+from synthetic import ROOT
+
+import measure
+import peaks
+from test_end_to_end import HEADER_FILES, PASSIVE, PDK, header_text, parse_figures
+
+
+class Run:
+    def __init__(self, peak, converged, settled):
+        self.peak = peak
+        self.converged = converged
+        self.settled = settled
+        self.ip = 50e-6
+
+
+class Running(unittest.TestCase):
+    def test_switching_with_its_share(self):
+        self.assertEqual(peaks.running(7, 99.6), 1)
+        self.assertEqual(peaks.running(1, 90.0), 1)
+
+    def test_share_short_of_90(self):
+        self.assertEqual(peaks.running(7, 89.9), 0)
+        self.assertEqual(peaks.running(7, 45.0), 0)
+
+    def test_gates_that_never_switch(self):
+        self.assertEqual(peaks.running(0, 99.6), 0)
+        self.assertEqual(peaks.running(0, 0.0), 0)
+
+    def test_garbled(self):
+        for toggles, share in ((-1, 99.0), (2.5, 99.0), (None, 99.0), (3, float("nan")),
+                               (3, -5.0), (3, 150.0), (3, "99")):
+            with self.assertRaises(measure.MeasureError):
+                peaks.running(toggles, share)
+
+
+class Started(unittest.TestCase):
+    def test_within_the_limit(self):
+        self.assertEqual(peaks.started(1, 12), 1)
+        self.assertEqual(peaks.started(1, 20), 1)
+
+    def test_past_the_limit(self):
+        self.assertEqual(peaks.started(1, 21), 0)
+        self.assertEqual(peaks.started(1, 22), 0)
+
+    def test_passive_state_never_starts(self):
+        self.assertEqual(peaks.started(0, 1), 0)
+
+    def test_garbled(self):
+        for is_running, cycles in ((2, 5), (None, 5), ("1", 5), (1, 0), (1, 4.5), (1, None)):
+            with self.assertRaises(measure.MeasureError):
+                peaks.started(is_running, cycles)
+
+
+def case(running, at_target=1, started=0):
+    return {"running": running, "at_target": at_target, "started": started}
+
+
+class Floor(unittest.TestCase):
+    SWEEP = [(1.0, case(0)), (1.1, case(0)), (1.2, case(1)), (1.3, case(1, started=1)),
+             (1.4, case(1, started=1)), (1.5, case(1, started=1))]
+
+    def test_known_floors(self):
+        self.assertEqual(peaks.floor(self.SWEEP, "running"), 1.2)
+        self.assertEqual(peaks.floor(self.SWEEP, "started"), 1.3)
+
+    def test_either_order(self):
+        self.assertEqual(peaks.floor(list(reversed(self.SWEEP)), "running"), 1.2)
+        self.assertEqual(peaks.floor(list(reversed(self.SWEEP)), "started"), 1.3)
+
+    def test_state_above_the_target_does_not_count(self):
+        sweep = [(1.0, case(1, at_target=0)), (1.1, case(1, at_target=0)), (1.2, case(1))]
+        self.assertEqual(peaks.floor(sweep, "running"), 1.2)
+
+    def test_failed_case_does_not_count(self):
+        self.assertEqual(peaks.floor([(1.0, None), (1.1, case(1))], "running"), 1.1)
+
+    def test_none_in_the_sweep(self):
+        self.assertIsNone(peaks.floor([(1.0, case(0)), (1.5, case(0))], "running"))
+        self.assertIsNone(peaks.floor([(1.0, None)], "running"))
+
+    def test_garbled(self):
+        for cases in ([], [(1.0, case(1)), (1.0, case(0))], [(float("nan"), case(1))],
+                      [(-1.0, case(1))], [(1.0, {"at_target": 1})], [(1.0, case(0.5))],
+                      [(1.0, {"running": 1})]):
+            with self.assertRaises(measure.MeasureError):
+                peaks.floor(cases, "running")
+
+
+class OperatingState(unittest.TestCase):
+    def test_settled_at_the_target(self):
+        result = Run(1.003, True, True)
+        self.assertIs(peaks.operating_state(result, [Run(1.2, False, True), result], 1.0), result)
+
+    def test_lowest_settled_state_above(self):
+        last = Run(0.93, False, False)
+        runs = [Run(1.25, False, True), Run(0.97, False, True), Run(1.175, False, True)]
+        self.assertEqual(peaks.operating_state(last, runs, 1.0).peak, 1.175)
+        self.assertEqual(peaks.operating_state(last, list(reversed(runs)), 1.0).peak, 1.175)
+
+    def test_last_run_when_nothing_settled_above(self):
+        last = Run(0.93, False, False)
+        self.assertIs(peaks.operating_state(last, [Run(0.97, False, True)], 1.0), last)
+
+
+class PassiveBench(unittest.TestCase):
+    """The whole bench on the diode-connected stand-in cells, at the typical corner."""
+
+    def setUp(self):
+        missing = [name for name in HEADER_FILES if not (PDK / name).is_file()]
+        self.assertEqual(missing, [], f"kit models missing under {PDK}")
+        self.folder = tempfile.TemporaryDirectory()
+        base = Path(self.folder.name)
+        (base / "header.spice").write_text(header_text())
+        (base / "leaves.spice").write_text("* no leaf cells in the stand-in\n")
+        (base / "run").mkdir()
+        self.environment = dict(os.environ, SIGNOFF_HEADER=str(base / "header.spice"),
+                                SIGNOFF_NETLIST=str(base / "leaves.spice"), SIGNOFF_DIR=str(base / "run"),
+                                SIGNOFF_CORNER="tt", SIGNOFF_VPK_L="1.5")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_bench(self, environment):
+        return subprocess.run([sys.executable, "benches/peaks.py", "--settle", "12", "--cells", str(PASSIVE)],
+                              cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+
+    def test_passive_channels_neither_run_nor_start(self):
+        result = self.run_bench(self.environment)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = parse_figures(result.stdout)
+        self.assertEqual(sorted(figures), sorted(["peak_v", "eff_pct", "share_pct", "reverse_pct", "hs_toggles",
+                                                  "ls_toggles", "output_v", "ip_ua", "settled", "at_target",
+                                                  "running", "cycles_90", "start_v", "started"]))
+        self.assertAlmostEqual(figures["peak_v"], 1.5, delta=0.015)
+        self.assertEqual(figures["at_target"], 1)
+        self.assertEqual(figures["running"], 0)
+        self.assertEqual(figures["started"], 0)
+        # the diodes alone charge the output from 0 V to its passive level
+        self.assertLessEqual(figures["cycles_90"], 20)
+        self.assertAlmostEqual(figures["start_v"], figures["output_v"], delta=0.05 * figures["output_v"])
+
+    def test_missing_peak_fails(self):
+        environment = dict(self.environment)
+        del environment["SIGNOFF_VPK_L"]
+        result = self.run_bench(environment)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("SIGNOFF_VPK_L", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
