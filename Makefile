@@ -101,6 +101,6 @@ model-speed: extract
 	  | tee build/records/model_speed.log
 
 # plots of the datasheet from the records in doc/records and the start-up run of the last sign-off
-STARTUP_DATA ?= build/signoff/klara/startup/ss_cold/startup.data
+STARTUP_DATA ?= build/signoff/klara/spec/startup/ss_cold/startup.data
 datasheet:
 	python3 tools/datasheet.py --records doc/records --startup $(STARTUP_DATA) --out doc/plots
