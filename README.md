@@ -158,17 +158,16 @@ dummies, keeping Magic's capacitance; the merged netlist still matches the schem
 
 ## CI time
 
-Two whole CI runs (`bash .ci/run` on a clean clone, with an empty HOME, on the last two versions,
-whose circuits and benches' results are equal) took 23.4 and 28.2 minutes of wall time on 8 cores
-and 85 and 102 CPU minutes, the sum of every run that signoff makes; every figure and every trim
-run was the same, and each cycle took about 20% longer in the second. The table above is the first
-run's. Its largest parts, in ngspice CPU seconds from the first run's logs, summed over the three
-corners: span_l 1,938 s (tt alone 1,110 s, 1,323 s in the second run, ten trim runs at the
-bistable low end, the longest single run and so the wall time's floor), startup 1,082 s, span_h
-945 s, efficiency_h 533 s and efficiency_l 309 s. The drawn channel's configuration (DRC, LVS,
-extraction, its row and its fault) took about 3 minutes, most of it its one efficiency run;
-switch_on, drain and bias take a few seconds a run. On 2 cores the same 85 to 102 CPU minutes
-would come to about 45 to 55 minutes of wall time; that was not run.
+The last whole CI run (`bash .ci/run` on a clean clone of this version, with an empty HOME)
+took 25.7 minutes of wall time on 8 cores; the run before it, on the same circuits and benches
+with the model goals not yet wired to rows, took 27.2 minutes, with every figure equal. In the
+last run the command benches' ngspice runs, summed from their logs over the three corners, took
+6,233 CPU seconds (104 CPU minutes): span_l, startup, span_h, efficiency_h and efficiency_l as
+before, and the model bench 949 s (its block fits 144 s, its two transistor runs at each
+corner 805 s). The deck benches (switch_on, drain, bias) take a few seconds a run and the
+drawn channel's configuration about 3 minutes, so the whole run comes to about 110 CPU minutes,
+inside the 150 of the plan. span_l tt remains the longest single run and so the wall time's
+floor. On 2 cores the same CPU time would come to about 55 minutes of wall time; that was not run.
 
 ## Documents
 
