@@ -15,6 +15,19 @@ FIGURES = ("eff_pct", "reverse_pct", "vcr", "share_pct", "iq_ua", "hs_toggles", 
 TARGETS = {"H": "SIGNOFF_VDD", "L": "SIGNOFF_VPK_L"}
 
 
+def balance_error(result):
+    """Why the run's terminal energy is not trusted, or None when it is."""
+    try:
+        mismatch = balance(result)
+    except measure.MeasureError as error:
+        return str(error)
+    log(f"energy balance at the inputs: worst mismatch {100 * mismatch:.3f}%")
+    if mismatch > BALANCE_TOLERANCE:
+        return (f"terminal energy differs from the electrode models' by {100 * mismatch:.2f}%, "
+                "so the simulator's integration is not trusted")
+    return None
+
+
 def balance(result):
     """Worst energy mismatch over the four inputs, as a fraction."""
     worst = 0.0
@@ -40,14 +53,9 @@ def main():
     result = rectifier.trim(setup, arguments.range, target, arguments.settle, arguments.measure)
     rectifier.cost_summary(setup)
     figures, errors = measure.bench_figures(result.waves, result.windows)
-    try:
-        mismatch = balance(result)
-        log(f"energy balance at the inputs: worst mismatch {100 * mismatch:.3f}%")
-        if mismatch > BALANCE_TOLERANCE:
-            errors["balance"] = (f"terminal energy differs from the electrode models' by {100 * mismatch:.2f}%, "
-                                 "so the simulator's integration is not trusted")
-    except measure.MeasureError as error:
-        errors["balance"] = str(error)
+    reason = balance_error(result)
+    if reason is not None:
+        errors["balance"] = reason
 
     for name in FIGURES:
         if name in figures:

@@ -28,6 +28,11 @@ SETTLE = 3
 MEASURED = 2
 EXTRA_RUNS = 2
 
+# figures printed for both: printed name, the model's field, the transistor bench's name
+PAIRED = (("eff_pct", "eff_pct", "eff_pct"), ("output_v", "output_v", "output_v"),
+          ("peak_v", "peak_v", "peak_v"), ("reverse_pct", "reverse_pct", "reverse_pct"),
+          ("hs_closures", "hs_closures", "hs_toggles"), ("ls_closures", "ls_closures", "ls_toggles"))
+
 # the slow edge of the switch-on bench, for the noise estimate
 SLOW_EDGE = 200.0
 
@@ -128,18 +133,9 @@ def main():
         errors[strap] = comparison(figures, transistors)
         prefix = strap.lower()
         print_figure(f"{prefix}_ip_ua", 1e6 * ip)
-        print_figure(f"{prefix}_model_eff_pct", figures.eff_pct)
-        print_figure(f"{prefix}_transistor_eff_pct", transistors["eff_pct"])
-        print_figure(f"{prefix}_model_output_v", figures.output_v)
-        print_figure(f"{prefix}_transistor_output_v", transistors["output_v"])
-        print_figure(f"{prefix}_model_peak_v", figures.peak_v)
-        print_figure(f"{prefix}_transistor_peak_v", transistors["peak_v"])
-        print_figure(f"{prefix}_model_reverse_pct", figures.reverse_pct)
-        print_figure(f"{prefix}_transistor_reverse_pct", transistors["reverse_pct"])
-        print_figure(f"{prefix}_model_hs_closures", figures.hs_closures)
-        print_figure(f"{prefix}_transistor_hs_closures", transistors["hs_toggles"])
-        print_figure(f"{prefix}_model_ls_closures", figures.ls_closures)
-        print_figure(f"{prefix}_transistor_ls_closures", transistors["ls_toggles"])
+        for name, model_value, transistor_name in PAIRED:
+            print_figure(f"{prefix}_model_{name}", getattr(figures, model_value))
+            print_figure(f"{prefix}_transistor_{name}", transistors[transistor_name])
         print_figure(f"{prefix}_model_iq_ua", figures.iq_ua)
 
     for name, value in worse(errors).items():
@@ -155,8 +151,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(rectifier.main_guard(main))
-    except (FitError, operating.OperatingError, ValueError) as error:
-        log(f"error: {error}")
-        sys.exit(1)
+    sys.exit(rectifier.main_guard(main, FitError, operating.OperatingError, ValueError))

@@ -100,14 +100,9 @@ def main():
     state = operating_state(result, settled_runs, target)
     at_target = 1 if state.converged and state.settled else 0
     figures, errors = measure.bench_figures(state.waves, state.windows)
-    try:
-        mismatch = efficiency.balance(state)
-        log(f"energy balance at the inputs: worst mismatch {100 * mismatch:.3f}%")
-        if mismatch > efficiency.BALANCE_TOLERANCE:
-            errors["balance"] = (f"terminal energy differs from the electrode models' by {100 * mismatch:.2f}%, "
-                                 "so the simulator's integration is not trusted")
-    except measure.MeasureError as error:
-        errors["balance"] = str(error)
+    reason = efficiency.balance_error(state)
+    if reason is not None:
+        errors["balance"] = reason
 
     for name in FIGURES:
         if name in figures:

@@ -152,8 +152,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(rectifier.main_guard(main))
-    except (FitError, operating.OperatingError, ValueError) as error:
-        log(f"error: {error}")
-        sys.exit(1)
+    sys.exit(rectifier.main_guard(main, FitError, operating.OperatingError, ValueError))

@@ -359,11 +359,11 @@ def print_figure(name, value):
     print(f"{name} = {text}", flush=True)
 
 
-def main_guard(function):
-    """Runs a bench's main and turns any bench or measurement fault into exit status 1."""
+def main_guard(function, *faults):
+    """Runs a bench's main and turns any bench or measurement fault, or one of faults, into exit status 1."""
     try:
         return function()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, *faults) as error:
         log(f"error: {error}")
         return 1
 
