@@ -159,9 +159,10 @@ dummies, keeping Magic's capacitance; the merged netlist still matches the schem
 ## CI time
 
 The last whole CI run (`bash .ci/run` on a clean clone of this version, with an empty HOME)
-took 25.7 minutes of wall time on 8 cores; the run before it, on the same circuits and benches
-with the model goals not yet wired to rows, took 27.2 minutes, with every figure equal. In the
-last run the command benches' ngspice runs, summed from their logs over the three corners, took
+took 24.4 minutes of wall time on 8 cores. The two runs before it took 25.7 minutes (the same
+benches before a refactoring that changed no output) and 27.2 minutes (with the model goals not
+yet wired to rows), and every figure of the three was equal. In the 25.7-minute run the command
+benches' ngspice runs, summed from their logs over the three corners, took
 6,233 CPU seconds (104 CPU minutes): span_l, startup, span_h, efficiency_h and efficiency_l as
 before, and the model bench 949 s (its block fits 144 s, its two transistor runs at each
 corner 805 s). The deck benches (switch_on, drain, bias) take a few seconds a run and the
