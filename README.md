@@ -167,7 +167,7 @@ benches' ngspice runs, summed from their logs over the three corners, took
 before, and the model bench 949 s (its block fits 144 s, its two transistor runs at each
 corner 805 s). The deck benches (switch_on, drain, bias) take a few seconds a run and the
 drawn channel's configuration about 3 minutes, so the whole run comes to about 110 CPU minutes,
-inside the 150 of the plan. span_l tt remains the longest single run and so the wall time's
+inside the 150 of the plan; the last run's came to 5,924 CPU seconds. span_l tt remains the longest single run and so the wall time's
 floor. On 2 cores the same CPU time would come to about 55 minutes of wall time; that was not run.
 
 ## Documents
