@@ -92,17 +92,30 @@ def _mean(time, signal, start, end):
 
 
 def _charges(time, v_in, i_in, v_out, start, end, v_gate=None, v_ctl=None):
-    """Forward and reverse charge of one input while it is above half the output."""
+    """Forward and reverse charge of one input while it is above half the output.
+
+    Each step's charge is the trapezoid of its end currents, and it counts forward or
+    reverse by its own sign. The trapezoidal method can leave a current through a
+    capacitor alternating in sign from one step to the next (about 0.5 uA at a range L
+    input between closures) while the charge that it moves stays exact, so the sign is
+    taken of the step's charge, not of each sample.
+    """
     if v_gate is None:
         cut_time, (v, i, out) = _cut(time, start, end, v_in, i_in, v_out)
         gate_on = True
     else:
         cut_time, (v, i, out, gate, ctl) = _cut(time, start, end, v_in, i_in, v_out, v_gate, v_ctl)
-        gate_on = gate < 0.5 * ctl
-    high = v > 0.5 * out
-    forward = _integral(cut_time, np.where(high & gate_on, np.maximum(i, 0.0), 0.0))
-    reverse = _integral(cut_time, np.where(high, np.maximum(-i, 0.0), 0.0))
+        gate_on = _steps(gate) < 0.5 * _steps(ctl)
+    step = 0.5 * (i[1:] + i[:-1]) * np.diff(cut_time)
+    high = _steps(v) > 0.5 * _steps(out)
+    forward = float(np.sum(np.where(high & gate_on, np.maximum(step, 0.0), 0.0)))
+    reverse = float(np.sum(np.where(high, np.maximum(-step, 0.0), 0.0)))
     return forward, reverse
+
+
+def _steps(values):
+    """A signal's mean over each time step."""
+    return 0.5 * (values[1:] + values[:-1])
 
 
 # figures

@@ -157,6 +157,15 @@ class ReversePct(unittest.TestCase):
     def test_no_reverse_charge(self):
         self.assertAlmostEqual(self.worst([(0.0, 0.0), (0.0, 0.0)]), 0.0, delta=1e-6)
 
+    def test_step_ringing_is_not_reverse(self):
+        # 0.5 uA alternating from sample to sample moves no charge; counted sample by
+        # sample it would read about 0.5% of 30 nC
+        time = time_grid(CYCLES)
+        v_in, i_in = electrode(time, [30e-9] * 4, [0.0] * 4)
+        ringing = 0.5e-6 * np.where(np.arange(time.size) % 2 == 0, 1.0, -1.0)
+        reverse = measure.reverse_pct(time, np.full_like(time, V_OUT), [v_in], [i_in + ringing], WINDOWS)
+        self.assertLess(reverse, 0.01)
+
     def test_dead_input_fails(self):
         time = time_grid(CYCLES)
         v_in, i_in = electrode(time, [30e-9] * 4, [0.3e-9] * 4)
