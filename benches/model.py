@@ -16,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import operating  # noqa: E402
 from model.comparator import extra_closure_estimate  # noqa: E402
-from model.fit import fit_corner  # noqa: E402
+from model.electrode import CAPACITANCE, FREQUENCY  # noqa: E402
+from model.fit import APPROACH, electrode_amplitude, fit_corner  # noqa: E402
 from model.load import Load  # noqa: E402
 from model.parameters import FitError  # noqa: E402
 from model.system import Rectifier  # noqa: E402
@@ -94,6 +95,11 @@ def worse(by_range):
     }
 
 
+def zero_approach(rail):
+    """Input slope before a closure begun at the current's zero, as the fit's bench drives it."""
+    return electrode_amplitude(rail) * 2 * math.pi * FREQUENCY * APPROACH / CAPACITANCE
+
+
 def print_fit(parameters):
     power = Rectifier(parameters, "H").power
     print_figure("r_on_4v_ohm", power.resistance(4.0))
@@ -106,7 +112,9 @@ def print_fit(parameters):
             name = f"{'hs' if side == 'high' else 'ls'}_{strap.lower()}"
             print_figure(f"{name}_point_mv", 1e3 * comparator.on_point(rail))
             print_figure(f"{name}_point_operating_mv", 1e3 * comparator.dynamic_point(rail, slope))
-            print_figure(f"{name}_on_time_us", 1e6 * comparator.on_time(rail))
+            print_figure(f"{name}_on_time_us", 1e6 * comparator.on_time(rail, slope))
+            if side == "high":
+                print_figure(f"{name}_zero_on_time_us", 1e6 * comparator.on_time(rail, zero_approach(rail)))
             print_figure(f"{name}_noise_mv", 1e3 * fit.noise_sigma)
             print_figure(f"{name}_extra_closure", extra_closure_estimate(fit, SLOW_EDGE))
     log("noise figures (_noise_mv, _extra_closure) are estimates from .noise")

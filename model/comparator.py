@@ -3,6 +3,20 @@
 import math
 
 
+def _along_log(slopes, values, slope):
+    """values at slope, linear in log slope between the fitted slopes and held outside them."""
+    if slope <= slopes[0]:
+        return values[0]
+    if slope >= slopes[-1]:
+        return values[-1]
+    x = math.log(slope)
+    for k in range(len(values) - 1):
+        if slope <= slopes[k + 1]:
+            fraction = (x - math.log(slopes[k])) / (math.log(slopes[k + 1]) - math.log(slopes[k]))
+            return values[k] + fraction * (values[k + 1] - values[k])
+    return values[-1]
+
+
 def _between(rails, values, rail, extrapolate):
     (r0, r1), (v0, v1) = rails, values
     x = (rail - r0) / (r1 - r0)
@@ -16,15 +30,15 @@ class Comparator:
 
     The switch closes a delay after the input crosses the static point, and the delay
     follows the input slope, so that a ramp of the fitted slopes closes it at the fitted
-    dynamic points. It opens once its on-time has passed and the input is back under the
-    switch-off point. The on-time and the charges scale with the rail, so they are
-    extrapolated past the fitted rails; the points are held at the nearer rail.
+    dynamic points. Its on-time follows the same slope: a fast input drives the sense node
+    further past the gain stage's trip point before the switch closes, and the closure lasts
+    until the node has fallen back. The on-time and the charges scale with the rail, so they
+    are extrapolated past the fitted rails; the points are held at the nearer rail.
     """
 
     def __init__(self, fit, sign=1.0):
         self.fit = fit
         self.sign = sign            # +1: high side, input minus output rises; -1: low side
-        self.log_slopes = [math.log(s) for s in fit.slopes]
         self.delays = [[max(sign * (point - static), 0.0) / s for point, s in zip(row, fit.slopes)]
                        for row, static in zip(fit.on_dynamic, fit.on_static)]
 
@@ -34,8 +48,11 @@ class Comparator:
     def off_point(self, rail):
         return _between(self.fit.rails, self.fit.off_static, rail, False)
 
-    def on_time(self, rail):
-        return max(_between(self.fit.rails, self.fit.on_time, rail, True), 0.0)
+    def on_time(self, rail, slope):
+        """Gate-on time of a closure that the input reached at slope (V/s, magnitude)."""
+        at_slope = [_along_log(slopes, times, slope)
+                    for slopes, times in zip(self.fit.on_time_slopes, self.fit.on_time)]
+        return max(_between(self.fit.rails, at_slope, rail, True), 0.0)
 
     def charge(self, rail):
         comparator = _between(self.fit.rails, self.fit.charge_comparator, rail, True)
@@ -44,20 +61,8 @@ class Comparator:
 
     def delay(self, rail, slope):
         """Time from the static point to the closure for an input at slope (V/s, magnitude)."""
-        at_slope = [self._along_slope(row, slope) for row in self.delays]
+        at_slope = [_along_log(self.fit.slopes, row, slope) for row in self.delays]
         return max(_between(self.fit.rails, at_slope, rail, False), 0.0)
-
-    def _along_slope(self, delays, slope):
-        if slope <= self.fit.slopes[0]:
-            return delays[0]
-        if slope >= self.fit.slopes[-1]:
-            return delays[-1]
-        x = math.log(slope)
-        for k in range(len(delays) - 1):
-            if x <= self.log_slopes[k + 1]:
-                fraction = (x - self.log_slopes[k]) / (self.log_slopes[k + 1] - self.log_slopes[k])
-                return delays[k] + fraction * (delays[k + 1] - delays[k])
-        return delays[-1]
 
     def dynamic_point(self, rail, slope):
         return self.on_point(rail) + self.sign * slope * self.delay(rail, slope)

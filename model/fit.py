@@ -9,6 +9,8 @@ import numpy as np
 
 from model import ngspice
 from model.ngspice import figure, log, printed_figures, read_table
+from model.electrode import FREQUENCY, RESISTANCE as ELECTRODE_RESISTANCE
+from model.load import RESISTANCE as LOAD_RESISTANCE
 from model.parameters import (ComparatorFit, ControlFit, DiodeTable, FitError, Parameters,
                               SwitchTable)
 
@@ -48,6 +50,16 @@ CLOSURE_BEGIN = 0.03
 CLOSURE_WINDOW = 1.0e-3
 CLOSURE_TICK = 1e-6
 IDLE_BEFORE_RELEASE = 100e-6
+
+# a high-side closure begun at the current's zero: the input approaches at the current that
+# the sine gives APPROACH before its zero, the current then reverses at the sine's slope for
+# up to ZERO_WINDOW; the closure must begin within ZERO_SLACK of the zero, and the input's
+# slope is read over APPROACH_READ before it
+APPROACH = 20e-6
+ZERO_WINDOW = 400e-6
+ZERO_SLACK = 1e-6
+ZERO_TICK = 0.1e-6
+APPROACH_READ = (12e-6, 2e-6)
 
 # noise: each range at its operating peak, from 0.1 Hz to 100 MHz
 NOISE_RAIL = {"H": 4.0, "L": 1.5}
@@ -156,6 +168,34 @@ def closure_figures(time, gate, level, closing, after, end):
     if found and found[-1][1] is None and end - found[-1][0] >= HALF_CYCLE:
         return HALF_CYCLE, (found[-1][0], end), True
     return None
+
+
+def zero_closure_figures(time, gate, difference, level, zero):
+    """On-time of the first closure after START and the input's slope before it.
+
+    The closure must begin within ZERO_SLACK of the current's zero and open inside the run.
+    The slope is that of in less out over APPROACH_READ before the closure, as the model
+    reads it at its crossing.
+    """
+    found = closures(time, gate, level, "fall", START)
+    if not found:
+        raise FitError("the switch never closes")
+    close, opened = found[0]
+    if abs(close - zero) > ZERO_SLACK:
+        raise FitError(f"the switch closes {1e6 * (close - zero):.2f} us from the current's zero")
+    if opened is None:
+        raise FitError(f"the switch is still closed {1e6 * (time[-1] - close):.1f} us after the zero")
+    early, late = close - APPROACH_READ[0], close - APPROACH_READ[1]
+    slope = (value_at(time, difference, late) - value_at(time, difference, early)) / (late - early)
+    if not slope > 0:
+        raise FitError(f"the input falls at {slope:.3g} V/s before the closure")
+    return opened - close, slope
+
+
+def electrode_amplitude(rail):
+    """Electrode current whose charge balance holds the output at the rail."""
+    return (math.pi / 4) * rail * (1.0 / LOAD_RESISTANCE + 4 * FREQUENCY * ELECTRODE_CAPACITANCE
+                                   + 2.0 / ELECTRODE_RESISTANCE)
 
 
 def extra_charge(time, current, window, idle, holds):
@@ -382,12 +422,47 @@ def closure_run(runner, body, strap, side, rail, columns):
     return name, waves, figures
 
 
+def zero_closure(runner, strap, rail):
+    """On-time of a high-side closure begun at the current's zero, on the extracted channel.
+
+    The first run finds where the switch closes, the second puts the zero there (as the
+    closure-time bench does), and stops once the gate has opened.
+    """
+    name = f"zero_{strap}_{rail:g}".replace(".", "v")
+    slope = electrode_amplitude(rail) * 2 * math.pi * FREQUENCY
+    folder, text = runner.run(name, "closure_zero.cir", CHANNEL,
+                              {"rail": rail, "range_gain": STRAP_GAIN[strap], "slope": slope,
+                               "lead": APPROACH, "start": START, "window": ZERO_WINDOW,
+                               "slack": ZERO_SLACK, "tick": ZERO_TICK},
+                              {"half": rail / 2})
+    zero = figure(printed_figures(text), "zero_s", name)
+    waves = read_table(folder / "closure_zero.data", ["v(in)", "v(out)", "v(xchannel.gate)"])
+    try:
+        on_time, approach = zero_closure_figures(waves["time"], waves["v(xchannel.gate)"],
+                                                 waves["v(in)"] - waves["v(out)"], rail / 2, zero)
+    except FitError as error:
+        raise FitError(f"{name}: {error}") from None
+    plausible(on_time, 0.1e-6, HALF_CYCLE, f"{name} on-time")
+    plausible(approach, 1.0, OPERATING_SLOPE[strap], f"{name} approach slope")
+    log(f"{name}: on-time {1e6 * on_time:.2f} us from the current's zero, approach "
+        f"{1e-3 * approach:.3f} mV/us")
+    return on_time, approach
+
+
 def closure(runner, strap, side, rail):
-    """On-time on the extracted channel, and charges per closure on the leaves."""
+    """On-times on the extracted channel, and charges per closure on the leaves.
+
+    The on-times come as (slopes, times): the high side's at the current's zero and at the
+    operating slope, the low side's at the operating slope.
+    """
     high = side == "high"
     gate = "v(xchannel.gate)" if high else "v(xchannel.gate_ls)"
     name, _, (on_time, _, _) = closure_run(runner, "closure.cir", strap, side, rail, [gate])
     plausible(on_time, 0.1e-6, HALF_CYCLE, f"{name} on-time")
+    timing = ((OPERATING_SLOPE[strap],), (on_time,))
+    if high:
+        zero_time, approach = zero_closure(runner, strap, rail)
+        timing = ((approach, OPERATING_SLOPE[strap]), (zero_time, on_time))
 
     gate = "v(gate)" if high else "v(gate_ls)"
     meters = ("i(vmeter_hscomp)", "i(vmeter_hsbuf)") if high else ("i(vmeter_lscomp)", "i(vmeter_lsbuf)")
@@ -401,7 +476,7 @@ def closure(runner, strap, side, rail):
                                  f"{name} {meter} charge"))
     log(f"{name}: on-time {1e6 * on_time:.2f} us, charge {1e12 * charges[0]:.3f} pC "
         f"(comparator), {1e12 * charges[1]:.3f} pC (buffer)")
-    return on_time, charges[0], charges[1]
+    return timing, charges[0], charges[1]
 
 
 def closures_all(runner):
@@ -510,8 +585,9 @@ def fit_corner(header, netlist, directory, corner):
             comparators[side, strap] = ComparatorFit(
                 RAILS[strap], tuple(row[0] for row in rows),
                 tuple(off[side, strap, rail] for rail in RAILS[strap]), SLOPES, rows,
-                tuple(c[0] for c in closures_at), tuple(c[1] for c in closures_at),
-                tuple(c[2] for c in closures_at), *noises[side, strap])
+                tuple(c[0][0] for c in closures_at), tuple(c[0][1] for c in closures_at),
+                tuple(c[1] for c in closures_at), tuple(c[2] for c in closures_at),
+                *noises[side, strap])
     parameters = Parameters(corner, power_switch, low_switch, low_diode,
                             comparators["high", "H"], comparators["high", "L"],
                             comparators["low", "H"], comparators["low", "L"], control_fit)
@@ -554,7 +630,9 @@ def headline(parameters, cpu):
             for k, rail in enumerate(fit.rails):
                 rail_tag = f"{rail:.1f}".replace(".", "v")
                 print_figure(f"{tag}_on_mv_{rail_tag}", 1e3 * fit.on_dynamic[k][slope])
-                print_figure(f"{tag}_on_time_us_{rail_tag}", 1e6 * fit.on_time[k])
+                print_figure(f"{tag}_on_time_us_{rail_tag}", 1e6 * fit.on_time[k][-1])
+                if side == "high":
+                    print_figure(f"{tag}_zero_on_time_us_{rail_tag}", 1e6 * fit.on_time[k][0])
             print_figure(f"{tag}_noise_sigma_mv_estimate", 1e3 * fit.noise_sigma)
     for drive in (4.0, 1.5):
         drive_tag = f"{drive:.1f}".replace(".", "v")

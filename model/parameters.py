@@ -84,16 +84,19 @@ class ComparatorFit:
 
     Points are input minus output (high side) or input against gnd (low side), in volts.
     on_dynamic[r][s] is the point at which the switch closes for an input ramp of slopes[s]
-    (V/s, magnitude) at rails[r]. on_time is the gate-on time of one closure at the range's
-    operating slope; the charges are drawn from vctl in one closure beyond the idle current.
-    noise_sigma and noise_rate are an estimate from .noise: the rms input-referred noise of
-    the point and the rate of its upward crossings.
+    (V/s, magnitude) at rails[r]. on_time[r][k] is the gate-on time of one closure that the
+    input reached at on_time_slopes[r][k]: the high side's slow slope is that of a closure
+    begun at the current's zero, its fast one the range's operating slope; the low side has
+    the operating slope only. The charges are drawn from vctl in one closure beyond the idle
+    current. noise_sigma and noise_rate are an estimate from .noise: the rms input-referred
+    noise of the point and the rate of its upward crossings.
     """
     rails: tuple
     on_static: tuple
     off_static: tuple
     slopes: tuple
     on_dynamic: tuple
+    on_time_slopes: tuple
     on_time: tuple
     charge_comparator: tuple
     charge_buffer: tuple
@@ -108,18 +111,27 @@ class ComparatorFit:
         if not isinstance(dynamic, (list, tuple)) or len(dynamic) != 2:
             raise FitError(f"{name}.on_dynamic needs one row for each rail")
         on_dynamic = tuple(_numbers(row, f"{name}.on_dynamic[{i}]", len(slopes)) for i, row in enumerate(dynamic))
+        on_time_slopes, on_time = data.get("on_time_slopes"), data.get("on_time")
+        for table, key in ((on_time_slopes, "on_time_slopes"), (on_time, "on_time")):
+            if not isinstance(table, (list, tuple)) or len(table) != 2:
+                raise FitError(f"{name}.{key} needs one row for each rail")
+        on_time_slopes = tuple(_numbers(row, f"{name}.on_time_slopes[{i}]") for i, row in enumerate(on_time_slopes))
+        for i, row in enumerate(on_time_slopes):
+            if not row or any(b <= a for a, b in zip(row, row[1:])):
+                raise FitError(f"{name}.on_time_slopes[{i}] must hold one or more rising values")
+        on_time = tuple(_numbers(row, f"{name}.on_time[{i}]", len(on_time_slopes[i]))
+                        for i, row in enumerate(on_time))
         fit = cls(rails,
                   _numbers(data.get("on_static"), f"{name}.on_static", 2),
                   _numbers(data.get("off_static"), f"{name}.off_static", 2),
-                  slopes, on_dynamic,
-                  _numbers(data.get("on_time"), f"{name}.on_time", 2),
+                  slopes, on_dynamic, on_time_slopes, on_time,
                   _numbers(data.get("charge_comparator"), f"{name}.charge_comparator", 2),
                   _numbers(data.get("charge_buffer"), f"{name}.charge_buffer", 2),
                   _number(data.get("noise_sigma"), f"{name}.noise_sigma"),
                   _number(data.get("noise_rate"), f"{name}.noise_rate"))
-        if any(slope <= 0 for slope in slopes):
-            raise FitError(f"{name}.slopes must be positive")
-        if any(time <= 0 for time in fit.on_time):
+        if any(slope <= 0 for slope in slopes + sum(on_time_slopes, ())):
+            raise FitError(f"{name} slopes must be positive")
+        if any(time <= 0 for time in sum(on_time, ())):
             raise FitError(f"{name}.on_time must be positive")
         if any(charge < 0 for charge in fit.charge_comparator + fit.charge_buffer):
             raise FitError(f"{name} charges must not be negative")

@@ -57,9 +57,11 @@ class Channel:
     high: int = OFF
     high_close: float = 0.0
     high_open: float = 0.0
+    high_slope: float = 0.0      # input slope at the crossing of the pending closure
     low: int = OFF
     low_close: float = 0.0
     low_open: float = 0.0
+    low_slope: float = 0.0
     difference: float = 0.0      # input less output at the last step
     input: float = 0.0           # input at the last step
 
@@ -222,11 +224,13 @@ class Rectifier:
     def _high_side(self, channel, k, cycle, time, h, difference, rail):
         """Advances one high-side comparator; returns the control charge of a closure.
 
-        A closure ends with its on-time, or at once where its current reverses: the extracted
-        channel opens there, while a fixed on-time would hold the low side's last closure of
-        range L into the positive half (1.7% of the output at ss, 0 C). The static off points
-        would hold a switch on while its drop stays past them (range L at ss, 0 C opens at
-        -2.4 mV), where the extracted channel opens with 1 to 6 mV of drop either way.
+        A closure ends with its on-time, counted from the closure, whatever its current does
+        meanwhile, so a closure that outlasts the current's zero returns charge. On the
+        extracted channel the sense node starts to fall as the switch closes, with the drop
+        held at +5 mV or falling through zero alike, and the gate opens once it has reached
+        the gain stage's trip point. The static off points would hold the switch on while its
+        drop stays past them (range L at ss, 0 C opens at -2.4 mV), where the extracted channel
+        opens after its on-time with 5 to 17 mV of drop.
         """
         comparator = self.high_comparator
         if channel.high == OFF:
@@ -239,20 +243,27 @@ class Rectifier:
                     crossed, slope = time, max(slope, comparator.fit.slopes[0])
                 channel.high = PENDING
                 channel.high_close = crossed + comparator.delay(rail, slope)
+                channel.high_slope = slope
         if channel.high == PENDING:
             if difference < comparator.off_point(rail) and time < channel.high_close:
                 channel.high = OFF
             elif time >= channel.high_close - 1e-12:
                 channel.high = ON
-                channel.high_open = time + comparator.on_time(rail)
+                channel.high_open = time + comparator.on_time(rail, channel.high_slope)
                 cycle.high_closures[k] += 1
                 cycle.high_dump += 0.5 * self.series_capacitance * difference ** 2
                 return comparator.charge(rail)
-        elif channel.high == ON and (time >= channel.high_open - 1e-12 or difference < 0.0):
+        elif channel.high == ON and time >= channel.high_open - 1e-12:
             channel.high = OFF
         return 0.0
 
     def _low_side(self, channel, k, cycle, time, h, rail):
+        """Advances one low-side comparator; returns the control charge of a closure.
+
+        A closure ends with its on-time, or at once where its current reverses: the extracted
+        channel opens there, while a fixed on-time would hold the low side's last closure of
+        range L into the positive half (1.7% of the output at ss, 0 C).
+        """
         comparator = self.low_comparator
         v = channel.voltage
         if channel.low == OFF:
@@ -265,12 +276,13 @@ class Rectifier:
                     crossed, slope = time, max(slope, comparator.fit.slopes[0])
                 channel.low = PENDING
                 channel.low_close = crossed + comparator.delay(rail, slope)
+                channel.low_slope = slope
         if channel.low == PENDING:
             if v > comparator.off_point(rail) and time < channel.low_close:
                 channel.low = OFF
             elif time >= channel.low_close - 1e-12:
                 channel.low = ON
-                channel.low_open = time + comparator.on_time(rail)
+                channel.low_open = time + comparator.on_time(rail, channel.low_slope)
                 cycle.low_closures[k] += 1
                 cycle.low_dump += 0.5 * self.electrode_capacitance * v ** 2
                 return comparator.charge(rail)

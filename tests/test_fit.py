@@ -213,6 +213,119 @@ class Closures(unittest.TestCase):
             fit.integral(time, time, 0.5, 1.5)
 
 
+def zero_closure_wave(time, zero, close, opened, approach, rail):
+    """in and out of a high-side closure: the input rises at the approach slope to 40 mV over
+    out, falls to out as the switch closes and holds there until it opens."""
+    difference = np.minimum(-0.02 + approach * (time - 1e-3), 0.04)
+    difference = np.where((time >= close) & ((time < opened) if opened is not None else True), 0.0,
+                          difference)
+    return rail + difference, np.full_like(time, rail), gate_wave(time, [(close, opened)], rail)
+
+
+class ZeroClosure(unittest.TestCase):
+    RAIL = 1.4
+    ZERO = 1.2e-3
+
+    def setUp(self):
+        self.time = uneven_time(0.9e-3, 1.4e-3, 20000)
+
+    def figures(self, close, opened, approach=250.0, zero=ZERO):
+        vin, vout, gate = zero_closure_wave(self.time, zero, close, opened, approach, self.RAIL)
+        return fit.zero_closure_figures(self.time, gate, vin - vout, self.RAIL / 2, zero)
+
+    def test_on_time_and_approach(self):
+        # closes 0.3 us after the zero and opens 17 us after that; the input rose at 0.25 mV/us
+        on_time, approach = self.figures(self.ZERO + 0.3e-6, self.ZERO + 17.3e-6)
+        self.assertAlmostEqual(on_time, 17e-6, delta=0.05e-6)
+        self.assertAlmostEqual(approach, 250.0, delta=2.0)
+        # 3 us and 90 us timers read as such
+        self.assertAlmostEqual(self.figures(self.ZERO, self.ZERO + 3e-6)[0], 3e-6, delta=0.05e-6)
+        self.assertAlmostEqual(self.figures(self.ZERO, self.ZERO + 90e-6)[0], 90e-6, delta=0.05e-6)
+
+    def test_closure_away_from_the_zero(self):
+        with self.assertRaises(FitError):
+            self.figures(self.ZERO + 3e-6, self.ZERO + 20e-6)
+        with self.assertRaises(FitError):
+            self.figures(self.ZERO - 3e-6, self.ZERO + 20e-6)
+
+    def test_still_closed_or_never_closed(self):
+        with self.assertRaises(FitError):
+            self.figures(self.ZERO, None)
+        gate = np.full_like(self.time, self.RAIL)
+        with self.assertRaises(FitError):
+            fit.zero_closure_figures(self.time, gate, 0 * self.time, self.RAIL / 2, self.ZERO)
+
+    def test_falling_input(self):
+        with self.assertRaises(FitError):
+            self.figures(self.ZERO, self.ZERO + 20e-6, approach=-250.0)
+
+    def test_electrode_amplitude(self):
+        # the closure-time bench's drive at 1.2 V: pi/4 (1.2/47k + 4 615 20n 1.2 + 2 1.2/1M)
+        self.assertAlmostEqual(fit.electrode_amplitude(1.2), 68.3076e-6, delta=0.001e-6)
+        self.assertAlmostEqual(fit.electrode_amplitude(2.4) / fit.electrode_amplitude(1.2), 2.0, places=12)
+
+    def zero_tables(self, name, parameters):
+        rail = parameters["rail"]
+        vin, vout, gate = zero_closure_wave(self.time, self.ZERO, self.ZERO, self.ZERO + 17e-6, 300.0, rail)
+        return {"closure_zero.data": write_table(["time", "v(in)", "v(out)", "v(xchannel.gate)"],
+                                                 [self.time, vin, vout, gate])}
+
+    def test_bench(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = StubRunner(folder, self.zero_tables, lambda name, parameters: f"zero_s = {self.ZERO!r}\n")
+            on_time, approach = fit.zero_closure(runner, "L", 1.4)
+        self.assertAlmostEqual(on_time, 17e-6, delta=0.05e-6)
+        self.assertAlmostEqual(approach, 300.0, delta=2.0)
+        name, body, parameters, control = runner.calls[0]
+        self.assertEqual((body, parameters["range_gain"], parameters["rail"]), ("closure_zero.cir", 0, 1.4))
+        self.assertAlmostEqual(parameters["slope"], fit.electrode_amplitude(1.4) * 2 * math.pi * 615.0)
+        self.assertAlmostEqual(control["half"], 0.7)
+
+    def test_bench_without_its_zero_or_table(self):
+        listing = lambda name, parameters: "zero_s = 1.2e-3\n"  # noqa: E731
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(FitError):
+                fit.zero_closure(StubRunner(folder, self.zero_tables), "L", 1.4)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(FitError):
+                fit.zero_closure(StubRunner(folder, lambda name, parameters: {}, listing), "L", 1.4)
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "closure_zero.data").write_text(" time v(in) v(out) v(xchannel.gate)\n 1 2 3 4\n 2 3\n")
+            with self.assertRaises(FitError):
+                fit.zero_closure(StubRunner(folder, lambda name, parameters: {}, listing), "L", 1.4)
+
+    def test_on_time_table(self):
+        # closures of 25 us at the operating slope, 17 us at the current's zero: the high
+        # side's table holds the zero's at the slow slope, the low side's only the operating one
+        edges = [(1.010e-3, 1.030e-3), (1.040e-3, 1.065e-3), (1.075e-3, 1.105e-3)]
+
+        def tables(name, parameters):
+            if name.startswith("zero"):
+                return self.zero_tables(name, parameters)
+            rail = parameters["rail"]
+            gate = gate_wave(self.time, edges, rail)
+            if parameters["high"] == 0:
+                gate = rail - gate
+            if name.startswith("closure"):
+                return {"closure.data": write_table(["time", "v(xchannel.gate)", "v(xchannel.gate_ls)"],
+                                                    [self.time, gate, gate])}
+            meters = [np.full_like(self.time, 5e-9)] * 4
+            return {"charge.data": write_table(["time", "v(gate)", "v(gate_ls)", "i(vmeter_hscomp)",
+                                                "i(vmeter_hsbuf)", "i(vmeter_lscomp)", "i(vmeter_lsbuf)"],
+                                               [self.time, gate, gate] + meters)}
+
+        with tempfile.TemporaryDirectory() as folder:
+            runner = StubRunner(folder, tables, lambda name, parameters: f"zero_s = {self.ZERO!r}\n")
+            (slopes, times), _, _ = fit.closure(runner, "L", "high", 1.4)
+            self.assertAlmostEqual(slopes[0], 300.0, delta=2.0)
+            self.assertEqual(slopes[1], fit.OPERATING_SLOPE["L"])
+            self.assertAlmostEqual(times[0], 17e-6, delta=0.05e-6)
+            self.assertAlmostEqual(times[1], 25e-6, delta=0.05e-6)
+            (slopes, times), _, _ = fit.closure(runner, "H", "low", 2.5)
+            self.assertEqual(slopes, (fit.OPERATING_SLOPE["H"],))
+            self.assertAlmostEqual(times[0], 25e-6, delta=0.05e-6)
+
+
 class Noise(unittest.TestCase):
     def setUp(self):
         # 20 points a decade from 0.1 Hz to 100 MHz, as the bench sweeps
@@ -332,11 +445,12 @@ class SwitchTables(unittest.TestCase):
 
 
 class StubRunner:
-    """Stands in for ngspice: each run finds the tables that a test wrote for it."""
+    """Stands in for ngspice: each run finds the tables, and the listing, that a test wrote for it."""
 
-    def __init__(self, folder, tables):
+    def __init__(self, folder, tables, listing=lambda name, parameters: ""):
         self.folder = Path(folder)
         self.tables = tables
+        self.listing = listing
         self.calls = []
 
     def run(self, name, body, needed, parameters, control=None):
@@ -344,7 +458,7 @@ class StubRunner:
         for file_name, (names, rows) in self.tables(name, parameters).items():
             lines = [" ".join(names)] + [" ".join(f"{v:.12e}" for v in row) for row in rows]
             (self.folder / file_name).write_text("\n".join(lines) + "\n")
-        return self.folder, ""
+        return self.folder, self.listing(name, parameters)
 
 
 def write_table(names, columns):

@@ -8,6 +8,7 @@ from pathlib import Path
 import synthetic  # noqa: F401  (puts benches and the project root on the path)
 
 from model import electrode, operating
+from model.load import Load
 from model.comparator import Comparator, extra_closure_estimate
 from model.parameters import FitError, Parameters
 from model.switch import Diode, Switch
@@ -26,6 +27,11 @@ def resistor_table(resistance):
     return {"drive": [0.0, 6.0], "drop": drop, "current": [[d / resistance for d in drop]] * 2}
 
 
+def set_on_time(fit, on_time):
+    """One on-time at every slope and rail."""
+    fit["on_time"] = [[on_time] * len(row) for row in fit["on_time_slopes"]]
+
+
 def ideal(data):
     """Switches of 1 uOhm, points at zero, no delay, a 2 us on-time, no charge and no idle current."""
     data["power_switch"] = resistor_table(1e-6)
@@ -35,7 +41,7 @@ def ideal(data):
         fit["on_static"] = [0.0, 0.0]
         fit["off_static"] = [0.0, 0.0]
         fit["on_dynamic"] = [[0.0] * len(fit["slopes"])] * 2
-        fit["on_time"] = [2e-6, 2e-6]
+        set_on_time(fit, 2e-6)
         fit["charge_comparator"] = [0.0, 0.0]
         fit["charge_buffer"] = [0.0, 0.0]
     data["control"]["idle_current_h"] = [0.0, 0.0]
@@ -70,13 +76,53 @@ class ConductionLoss(unittest.TestCase):
     # closes once a cycle at zero drop, dumps no charge and carries the source's current
     def test_double_resistance_doubles_loss(self):
         data = ideal(case())
-        data["high_side_h"]["on_time"] = [400e-6, 400e-6]
+        set_on_time(data["high_side_h"], 400e-6)
         data["power_switch"] = resistor_table(19.0)
         base = run(data)
         data["power_switch"] = resistor_table(38.0)
         doubled = run(data)
         self.assertGreater(base.high_conduction_w, 1e-7)
         self.assertAlmostEqual(doubled.high_conduction_w / base.high_conduction_w, 2.0, delta=0.05)
+
+
+class ReverseCharge(unittest.TestCase):
+    """One electrode from 0 V at its current's zero into an output held at 1 V by 1 F.
+
+    With ideal switches and no leakage the input reaches the output at w t_c = acos(1 - V w C / Ip)
+    and the high side closes there; a closure that outlasts the current's zero at half a
+    period by T returns Ip (1 - cos w T) / w, about Ip w T^2 / 2.
+    """
+    AMPLITUDE = 100e-6
+    OUTPUT = 1.0
+    STEP = 0.1e-6
+
+    def closure_past_zero(self, past):
+        w = 2 * math.pi * electrode.FREQUENCY
+        close = math.acos(1 - self.OUTPUT * w * electrode.CAPACITANCE / self.AMPLITUDE) / w
+        data = ideal(case())
+        set_on_time(data["high_side_h"], 0.5 * PERIOD - close + past)
+        set_on_time(data["low_side_h"], 1e-3)
+        model = Rectifier(Parameters.from_dict(data), "H", Load(resistance=1e12, capacitance=1.0))
+        electrodes = electrode.four_electrodes(self.AMPLITUDE)
+        for e in electrodes:
+            e.resistance = 1e15
+        cycle = model.run(electrodes, self.OUTPUT, 1, step=self.STEP)[0]
+        self.assertEqual(cycle.high_closures[0], 1)
+        return cycle.reverse[0], cycle.forward[0]
+
+    def test_closure_past_the_zero(self):
+        w = 2 * math.pi * electrode.FREQUENCY
+        for past in (20e-6, 40e-6):
+            reverse, forward = self.closure_past_zero(past)
+            self.assertAlmostEqual(reverse / (self.AMPLITUDE * w * past ** 2 / 2), 1.0, delta=0.03)
+            # forward: the current from the closure to the zero, Ip (1 + cos w t_c) / w
+            self.assertAlmostEqual(forward / (self.AMPLITUDE / w * (2 - self.OUTPUT * w * electrode.CAPACITANCE
+                                                                     / self.AMPLITUDE)), 1.0, delta=0.01)
+
+    def test_no_charge_when_the_timer_ends_at_the_zero(self):
+        reverse, forward = self.closure_past_zero(0.0)
+        self.assertLess(reverse, 1e-3 * self.AMPLITUDE * 2 * math.pi * electrode.FREQUENCY * (20e-6) ** 2 / 2)
+        self.assertGreater(forward, 10e-9)
 
 
 class WrongSign(unittest.TestCase):
@@ -131,10 +177,28 @@ class Timing(unittest.TestCase):
 
     def test_on_time_follows_the_rail(self):
         data = case()
-        data["high_side_h"]["on_time"] = [10e-6, 30e-6]
+        data["high_side_h"]["on_time"] = [[10e-6, 10e-6], [30e-6, 30e-6]]
         comparator = Comparator(Parameters.from_dict(data).high_side_h, +1.0)
-        self.assertAlmostEqual(comparator.on_time(3.0), 20e-6, places=12)
-        self.assertAlmostEqual(comparator.on_time(6.0), 35e-6, places=12)
+        self.assertAlmostEqual(comparator.on_time(3.0, 4000.0), 20e-6, places=12)
+        self.assertAlmostEqual(comparator.on_time(6.0, 4000.0), 35e-6, places=12)
+
+    def test_on_time_follows_the_slope(self):
+        # 10 us at 0.5 mV/us and 30 us at 11 mV/us at 1 V; 20 us and 40 us at 5 V
+        data = case()
+        data["high_side_h"]["on_time"] = [[10e-6, 30e-6], [20e-6, 40e-6]]
+        comparator = Comparator(Parameters.from_dict(data).high_side_h, +1.0)
+        fraction = math.log(2000 / 500) / math.log(11000 / 500)
+        self.assertAlmostEqual(comparator.on_time(1.0, 2000.0), 10e-6 + fraction * 20e-6, places=12)
+        self.assertAlmostEqual(comparator.on_time(3.0, 2000.0), 15e-6 + fraction * 20e-6, places=12)
+        # held outside the fitted slopes, so slower is shorter and never below the zero's
+        self.assertAlmostEqual(comparator.on_time(1.0, 50.0), 10e-6, places=12)
+        self.assertAlmostEqual(comparator.on_time(1.0, 1e6), 30e-6, places=12)
+        self.assertAlmostEqual(comparator.on_time(5.0, 0.0), 20e-6, places=12)
+
+    def test_one_slope_on_time(self):
+        comparator = Comparator(Parameters.from_dict(case()).low_side_h, -1.0)
+        self.assertEqual(comparator.fit.on_time_slopes, ((11000.0,), (11000.0,)))
+        self.assertAlmostEqual(comparator.on_time(2.0, 200.0), comparator.on_time(2.0, 1e5), places=15)
 
     def test_noise_estimate(self):
         # nu sigma sqrt(pi / 2) / s with 100 kHz and 1 mV at 0.2 mV/us
@@ -204,7 +268,14 @@ class FitInput(unittest.TestCase):
     def test_garbled_values(self):
         for change in (lambda d: d["power_switch"]["current"][0].pop(),
                        lambda d: d["power_switch"]["current"][0].__setitem__(2, -1e-3),
-                       lambda d: d["high_side_h"].__setitem__("on_time", [1e-5, "fast"]),
+                       lambda d: d["high_side_h"].__setitem__("on_time", [[1e-5, 1e-5], [1e-5, "fast"]]),
+                       lambda d: d["high_side_h"].__setitem__("on_time", [1e-5, 1e-5]),
+                       lambda d: d["high_side_h"].__setitem__("on_time", [[1e-5, 1e-5], [1e-5]]),
+                       lambda d: d["high_side_h"].__setitem__("on_time", [[1e-5, 1e-5], [1e-5, 0.0]]),
+                       lambda d: d["high_side_h"].__setitem__("on_time_slopes", [[4000.0, 500.0]] * 2),
+                       lambda d: d["high_side_h"].__setitem__("on_time_slopes", [[-500.0, 4000.0]] * 2),
+                       lambda d: d["high_side_h"].pop("on_time_slopes"),
+                       lambda d: d["low_side_l"].pop("on_time"),
                        lambda d: d["high_side_h"].__setitem__("noise_sigma", float("nan")),
                        lambda d: d["control"].__setitem__("rails", [5.0, 1.5]),
                        lambda d: d["low_diode"].__setitem__("voltage", [-1.5, -0.6, -0.4, 0.2])):

@@ -1,10 +1,15 @@
+import contextlib
 import importlib.util
+import io
+import json
+import math
 import unittest
 from pathlib import Path
 
 import synthetic  # noqa: F401  (puts benches and the project root on the path)
 
 import rectifier
+from model.parameters import Parameters
 from model.system import Figures
 
 SPEC = importlib.util.spec_from_file_location("model_bench", Path(synthetic.ROOT) / "benches" / "model.py")
@@ -58,6 +63,26 @@ class Worse(unittest.TestCase):
     def test_signed_worst(self):
         self.assertEqual(bench.worst_signed([2, -5, 3]), -5)
         self.assertEqual(bench.worst_signed([-5, 2, 6]), 6)
+
+
+class FitFigures(unittest.TestCase):
+    def test_zero_approach(self):
+        # 20 us before the zero of the drive that holds 1.4 V: 79.69 uA, 0.3079 A/s, 0.308 mV/us
+        self.assertAlmostEqual(bench.zero_approach(1.4), 307.9, delta=0.1)
+        self.assertAlmostEqual(bench.zero_approach(2.8) / bench.zero_approach(1.4), 2.0, places=12)
+
+    def test_on_times_printed(self):
+        # range L's high side: 10 us at the current's zero, 30 us at the operating slope
+        data = json.loads((Path(synthetic.ROOT) / "tests" / "cases" / "model_fit_synthetic.json").read_text())
+        data["high_side_l"]["on_time"] = [[10e-6, 30e-6], [10e-6, 30e-6]]
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            bench.print_fit(Parameters.from_dict(data))
+        printed = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        self.assertAlmostEqual(float(printed["hs_l_zero_on_time_us"]), 10.0, places=6)
+        self.assertAlmostEqual(float(printed["hs_l_on_time_us"]), 30.0, places=6)
+        self.assertNotIn("ls_l_zero_on_time_us", printed)
+        self.assertTrue(math.isfinite(float(printed["ls_l_on_time_us"])))
 
 
 if __name__ == "__main__":
