@@ -14,7 +14,7 @@ transistor run of the extracted channel at the same electrode drive.
 | `electrode.py` | current source with 20 nF and 1 MOhm, fixed or wandering | none |
 | `load.py` | 47 kOhm and 100 nF, or any other | none |
 | `switch.py` | power PMOS and low-side NMOS as conductance tables, the low side's body diode | `switches.cir`: DC sweeps of the leaves (schematic) |
-| `comparator.py` | switch-on point, delay against input slope, on-time, charge per closure, noise | `ramp.cir` and `closure.cir` on the extracted channel, `off_points.cir`, `charge.cir` and `noise.cir` on the leaves |
+| `comparator.py` | switch-on point, delay and on-time against input slope, charge per closure, noise | `ramp.cir`, `closure.cir` and `closure_zero.cir` on the extracted channel, `off_points.cir`, `charge.cir` and `noise.cir` on the leaves |
 | `control.py` | idle current and the rail at which the bias starts | `idle.cir` (whole IP, extracted channels), `start.cir` |
 | `system.py` | four channels, electrodes and load, one step at a time | none |
 | `operating.py`, `records.py` | settled points, drive for a peak, load sweep, imbalance, vibration | none |
@@ -47,11 +47,26 @@ A comparator arms when its input (in - out on the high side, in on the low side)
 static point, and closes its switch a delay later. The delay is (V_dynamic(s) - V_static) / s
 for the input slope s at the crossing, interpolated in log slope between the fitted ramps of 0.2,
 4 and 11 mV/us, so a ramp of a fitted slope closes the switch at its fitted point. The switch
-then stays on for its on-time, which scales with vctl and is taken from a closure transient at the
-range's operating slope at two rails. The high side stays on past its on-time while the input is
-above its static off point. The low side opens at the end of its on-time: its static off point
-(-1 to -2 mV) would hold it on for the whole window, where the transistors open at -2 to -6 mV.
-Each closure draws the fitted comparator and buffer charge from the output, on top of the idle
+then stays on for its on-time, counted from the closure. The on-time follows the same slope: a
+fast input drives the comparator's sense node further past the gain stage's trip point before
+the switch closes, and the node then takes longer to fall back. Between the two fitted slopes it
+is linear in log slope, and outside them it is held:
+
+    T_on(s) = T_0 + (T_op - T_0) ln(s / s_0) / ln(s_op / s_0)
+
+T_0 is the on-time of a high-side closure begun at the current's zero (`closure_zero.cir`, built
+as the closure-time bench: the input approaches at s_0, the slope that the sine's current gives
+20 us before its zero, and the current then reverses at the sine's slope), and T_op is the
+on-time at the range's operating slope s_op, 4 or 11 mV/us (`closure.cir`). Both are fitted at
+the two rails, and T_on follows vctl linearly between and beyond them. A high-side closure ends
+only on its on-time, so one that outlasts the current's zero by T returns about Ip w T^2 / 2.
+The on-time runs from the closure, not from a crossing of the off point: on the extracted channel
+the sense node starts to fall as the switch closes whether the drop is held at +5 mV or falls
+through zero, and at ss, 0 C the constant-current closure opens after 57 to 65 us with 5 to
+17 mV of drop, above its fitted off point of -2.4 mV. The low side has its operating slope's
+on-time only, and opens at its end or at once where its current reverses, as the extracted
+channel does; its static off point (-1 to -2 mV) would hold it on for the whole window, where the
+transistors open at -2 to -6 mV. Each closure draws the fitted comparator and buffer charge from the output, on top of the idle
 current. Under the start rail the control rests: the high-side gates sit at gnd, so the switches
 conduct both ways as in start-up, and the low side conducts only through its body diode.
 
@@ -77,40 +92,62 @@ output, which is most of their reverse charge there and which the model does not
 leaves out the on-time's growth from one closure to the next (22.7 to 33.6 us at 5 V, tt) and
 the gate and well capacitances on the output.
 
+The block benches drive one channel with a bias of its own, and the four channels' shared bias
+makes every closure longer. In the four-channel deck at tt, range L, 1.5 V peak, the high-side
+closures last 39.1 us at 3.8 mV/us and 25.8 us at 0.7 mV/us, where the fitted on-times give 28.7
+and 21.9 us; with the deck's output held at 1.407 V they still last 38.8 us. A closure begun
+at the current's zero on the whole macro, the other three inputs held at half the output, lasts
+21.3 us at a 1.4 V rail and 34.6 us at 1.2 V, against 17.4 and 30.0 us on one channel, and 33.1
+against 27.6 us after a 4 mV/us approach (extracted channel of commit 6e23b37, tt). The macro's
+bias had not settled 1 ms after the rail came up, where one channel's had (its closure after a
+4 mV/us approach then lasted 58 us), so these runs release the input at 4 ms.
+
+A slow input that just reaches the static point near its peak closes the switch at once in the
+model, since the delay at slopes under 0.2 mV/us is held at that ramp's, which is zero. Such a
+closure may begin after the current's zero and return charge for its whole on-time: at ss_cold
+and 90 uA the model's last closure begins 3 us after the zero and returns 0.40%, where the
+four-channel deck's last closure opens 5 us before the zero and its 0.40% is the input current.
+
 ## Agreement with the transistors
 
 The model bench at each corner (`signoff sim signoff/klara.toml model`, the same bench that CI
 runs) drives both the model and the four-channel deck of the extracted channel with the
 electrode current that gives the model a 4.0 V (range H) or 1.5 V (range L) peak. The goals are
 project bounds in signoff/klara.toml; those still missed stand in the open rows with their
-figures.
+figures. The figures below are from the model bench at each corner on the extracted channel of
+commit 6e23b37, with the model of this section.
 
 | Figure | Goal | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| agreement_pp (row model_agreement) | at most 2 | 0.30 | 0.06 | 0.81 |
-| loss_ratio_pct, worse range | 80 to 120 | 109.6 | 98.0 | 126.0 (missed) |
-| output_error_pct, worse range | -0.5 to 0.5 | -0.25 | +0.22 | -0.86 (missed) |
-| reverse_error_pp, worse range | -0.5 to 0.5 | -1.12 (missed) | -0.24 | -0.57 (missed) |
+| agreement_pp (row model_agreement) | at most 2 | 0.35 | 0.03 | 0.86 |
+| loss_ratio_pct, worse range | 80 to 120 | 111.2 | 101.8 | 127.5 (missed) |
+| output_error_pct, worse range | -0.5 to 0.5 | -0.49 | -0.09 | -1.09 (missed) |
+| reverse_error_pp, worse range | -0.5 to 0.5 | -0.24 | -0.06 | -0.42 |
 | closures_error, worse range and side | -3 to 3 | -2 | -2 | -3 |
-| ripple_pct, no output capacitor (stretch row) | at most 40 | 41.3 (missed) | 37.1 | 40.6 |
+| ripple_pct, no output capacitor (stretch row) | at most 40 | 40.6 (missed) | 35.2 | 40.6 (missed) |
 
 | Range H, 4 V peak | tt model / extracted | ss_cold | ff_hot |
 |---|---|---|---|
-| efficiency | 98.32 / 98.36% | 98.54 / 98.55% | 98.03 / 97.94% |
-| mean output | 3.872 / 3.877 V | 3.871 / 3.862 V | 3.877 / 3.867 V |
-| reverse charge | 0.00 / 0.05% | 0.00 / 0.03% | 0.00 / 0.08% |
-| high-side and low-side closures | 8, 4 / 8, 6 | 7, 3 / 6, 5 | 11, 5 / 11, 8 |
+| efficiency | 98.30 / 98.35% | 98.53 / 98.55% | 98.01 / 97.94% |
+| mean output | 3.873 / 3.866 V | 3.870 / 3.867 V | 3.877 / 3.872 V |
+| reverse charge | 0.00 / 0.15% | 0.00 / 0.03% | 0.00 / 0.04% |
+| high-side and low-side closures | 9, 4 / 8, 6 | 7, 3 / 6, 5 | 11, 5 / 11, 8 |
 
 | Range L, 1.5 V peak | tt model / extracted | ss_cold | ff_hot |
 |---|---|---|---|
-| efficiency | 96.61 / 96.91% | 96.94 / 96.87% | 96.06 / 96.87% |
-| mean output | 1.408 / 1.411 V | 1.400 / 1.398 V | 1.414 / 1.427 V |
-| reverse charge | 0.00 / 1.12% | 0.00 / 0.24% | 0.00 / 0.57% |
+| efficiency | 96.57 / 96.91% | 96.90 / 96.88% | 96.01 / 96.87% |
+| mean output | 1.407 / 1.414 V | 1.400 / 1.401 V | 1.414 / 1.430 V |
+| reverse charge | 0.00 / 0.24% | 0.00 / 0.06% | 0.00 / 0.42% |
 | high-side and low-side closures | 5, 3 / 5, 4 | 3, 2 / 3, 2 | 7, 5 / 8, 7 |
 
-The fits cost 51 to 58 CPU s a corner and the two transistor runs 217 to 374 CPU s.
+| Fitted high-side on-time, range L, 1.4 V rail | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| begun at the current's zero, input at 0.24 mV/us | 17.3 us | 34.7 us | 7.1 us |
+| at 4 mV/us | 29.0 us | 64.9 us | 12.8 us |
 
-Four versions of the comparator's timing were tried against these runs, each recorded here with
+The fits cost 63 to 73 CPU s a corner and the two transistor runs 209 to 383 CPU s.
+
+Five versions of the comparator's timing were tried against these runs, each recorded here with
 its figures:
 1. Rails 1.0 and 2.5 V at range L, control rails 1.5 and 5.0 V, and both switches held on past
    their on-time while the input stayed past the static off point: at tt, range L efficiency
@@ -122,14 +159,24 @@ its figures:
    conducting once the input passes the output by its threshold: tt output -0.39%, reverse -0.63,
    closures -2; ss_cold output -2.92% and reverse +7.10 (the high side held on at -2.4 mV of drop
    into the reverse current); ff_hot loss 126%.
-4. As 3, with neither side held and every closure ended where its current reverses (the figures
-   above).
+4. As 3, with neither side held and every closure ended where its current reverses: agreement
+   0.30, 0.06 and 0.81 points at tt, ss_cold and ff_hot, loss 109.6, 98.0 and 126.0%, output
+   -0.25, +0.22 and -0.86%, reverse -1.12, -0.24 and -0.57 points, closures -2, -2 and -3. No
+   closure could return charge, so the model's reverse charge was zero at every drive.
+5. As 4, with the high side ending only on its on-time and the on-time following the input's
+   slope (the figures above). Range L's last closure of each half cycle comes at 1.1 to
+   1.8 mV/us in the model and opens 21 to 33 us before the current's zero, so at the bench's
+   drives no closure outlasts the zero; swept from 60 to 120 uA in 2.5 uA steps, the model
+   returns up to 0.05% (tt) and 0.40% (ss_cold) where one does.
 
-The remaining misses are at range L. The model carries no current into the inputs while the
-switches are open, where the transistor runs show 0.1 to 0.2 uA from the rectifier into each
-input above half the output; that is most of their reverse charge at range L and moves with the
-drive (0.46% at 79.11 uA and 1.12% at 79.62 uA at tt). At ff_hot the model's range L loses 0.8
-points more than the transistors with one closure fewer on each side.
+The model's reverse charge is still zero at the bench's drives, as the transistors' nearly is
+while their gates are closed (0.001 to 0.003% of the forward charge at all three corners). The transistors'
+figure is the steady current into the inputs, which the model does not have, and it moves with
+the drive: 1.12% at 79.62 uA and 0.24% at 79.80 uA at tt, so the reverse goal is met only as the
+drive happens to fall. The output error grew from versions 4 to 5 at tt and ff_hot: range L's
+last closure, now on the shorter on-time of a slow input, opens 9 to 14 us earlier, and the
+current that then flows until the zero is left on the input instead of reaching the output. At ff_hot the model's range L loses 0.9 points more
+than the transistors with one closure fewer on each side.
 
 ## Speed
 
