@@ -98,7 +98,9 @@ At the operating slope the switch closes well past its static point, since the c
 buffer take about 10 us to respond. The model bench fits the point on the extracted channel at
 0.2, 4 and 11 mV/us, at rails of 2.5 and 5.0 V (range H) and 1.4 and 2.5 V (range L), and prints
 it at 4.0 V and 11 mV/us for range H and at 1.5 V and 4 mV/us for range L, with the on-time of
-one closure. The delay is the distance past the static point over the slope.
+one closure. The delay is the distance past the static point over the slope. A high-side closure
+begun at the current's zero, on a slow input, is shorter: 12 / 17 / 8 us at range H and
+18 / 36 / 8 us at range L (tt / ss_cold / ff_hot, `_zero_on_time_us`).
 
 | Comparator | Slope | Point, tt / ss_cold / ff_hot | Delay, tt / ss_cold / ff_hot | On-time, tt / ss_cold / ff_hot |
 |---|---|---|---|---|
