@@ -6,15 +6,17 @@
 * pull_down releases the final NMOS early, so the final stage never crowbars
 xup_p pull_up on_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
-* 20 um, not 4: this path opens the switch, and at ff, 70 C a 4 um stack let range L
-* close again at the tail of each window (3.4% reverse charge at a 1.0 V peak)
-xup_n1 pull_up on_n up_stack gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
+* Stacks of 8 um: this path opens the switch and sets a third of range L's closure
+* at a 1.2 V rail and ss, 0 C, while the 20 um stacks and the on_n load of their gates
+* held that closure past 20 us. Shorter than 8 um, the first stage's crowbar at range H
+* and the switch-on delay at a 1.0 V rail both grow.
+xup_n1 pull_up on_n up_stack gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
 + ad=0.25 as=0.25 pd=2 ps=2
-xup_n2 up_stack on_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
+xup_n2 up_stack on_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
 + ad=0.25 as=0.25 pd=2 ps=2
-xdown_p1 pull_down on_n down_stack vctl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+xdown_p1 pull_down on_n down_stack vctl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8
 + ad=0.25 as=0.25 pd=2 ps=2
-xdown_p2 down_stack on_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+xdown_p2 down_stack on_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8
 + ad=0.25 as=0.25 pd=2 ps=2
 xdown_n pull_down on_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2

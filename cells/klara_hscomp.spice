@@ -10,9 +10,8 @@ xsense sense gate_cg in in sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5
 + ad=12 as=12 pd=41.2 ps=41.2
 
 * sink set in units of 5/20 um, the nbias diode's finger width, since narrower fingers
-* shift both the current and its mismatch. The base pair is 1 : 1, so at range L the
-* point is the sense node's charging delay, about +27 mV at a 0.2 mV/us ramp, and the
-* turn-off leg below ends each closure.
+* shift both the current and its mismatch. The base pair is 1 : 1; at range L the boost
+* below sets the point.
 xsink_replica gate_cg nbias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 m=2
 + ad=3 as=3 pd=11.2 ps=11.2
 xsink_sense sense nbias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 m=2
@@ -38,10 +37,8 @@ xconvert_diode pull_bias pull_bias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=
 * turn-off leg: a quarter bias unit (5/20) of sink on the sense node while the power
 * gate is low, at both ranges. Without it, the node's fall from vctl to the gain stage's
 * trip point sets how long a closure outlasts the current's zero, which grows with the
-* rail (2.45% reverse charge at a 5 V peak at ss, 0 C). A full unit (5/5) ended range L
-* closures so early that they restarted at the window's tail at ff, 70 C (2.6%). It
-* follows the power gate, not on_n, so it engages only once the switch is on and does
-* not move the switch-on point.
+* rail (2.45% reverse charge at a 5 V peak at ss, 0 C). It follows the power gate, not
+* on_n, so it engages only once the switch is on and does not move the switch-on point.
 xon_low_p on_low gate vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 xon_low_n on_low gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
@@ -57,11 +54,36 @@ xon_sink on_sink nbias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20
 xdelay sense gnd sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * gain stage, pull-up starved to 100 nA: it sees the slow sense edge, and
-* with no bias it cannot lift on_n, so the power switch rests on at start-up
+* with no bias it cannot lift on_n, so the power switch rests on at start-up.
+* The gain PMOS is 0.5 um long because at a 1.2 V rail and ss, 0 C it conducts only
+* once the sense node is near ground, and it sets how fast on_n rises there.
 xpull_limit pull pull_bias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=10
 + ad=6 as=6 pd=21.2 ps=21.2
-xgain_p on_n sense pull vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
+xgain_p on_n sense pull vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 xgain_n on_n sense gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+* range L boost: while the input is above an NMOS threshold at range L, the pair's
+* sinks carry about nine times their own current and the turn-off leg about eight
+* times its own. Range L's comparator otherwise runs on a few nA, so a closure lasted
+* 60 us past the current's zero at a 1.2 V rail, ss, 0 C, and it tripped up to 70 us
+* late near the electrode's peak. The boost is off with the input at ground, so the
+* idle drain is unchanged, and it switches on and off far from the switch-on point.
+* The pair is 8 : 10, which puts range L's static point at about +8 mV.
+xboost_replica gate_cg nbias boost_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2
++ ad=4.8 as=4.8 pd=17.2 ps=17.2
+xboost_sense sense nbias boost_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
++ ad=6 as=6 pd=21.2 ps=21.2
+xboost_leg on_sink nbias boost_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.25
++ ad=3 as=3 pd=11.2 ps=11.2
+xboost_enable boost_tail in boost_select gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+xboost_range boost_select range_low gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* range inverter
+xrange_p range_low range vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+xrange_n range_low range gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 .ends klara_hscomp

@@ -62,6 +62,15 @@ proc hs_mos {kind w l nf x y {extra {}}} {
                    [expr {$x + $rx + $e}] [expr {$y + $ry + $e}]]]
 }
 
+# device of the same row placed right of device d, its ring gap from d's ring
+proc hs_mos_after {d kind w l nf y gap {extra {}}} {
+    global hs_rules
+    set r [dict get $hs_rules $kind]
+    set half [expr {$nf * ($l + 0.29) / 2.0 + [dict get $r ringx]}]
+    set x [klara_snap [expr {[lindex [dict get $d ring] 2] + $gap + $half}]]
+    return [hs_mos $kind $w $l $nf $x $y $extra]
+}
+
 # strip and finger centres of a device
 proc hs_sx {d i} { return [lindex [dict get $d sd] $i] }
 proc hs_fx {d i} {
@@ -297,17 +306,17 @@ proc draw_klara_hsbuf {} {
     set xc 25.0
     hs_channel ch 9.0 1.3 {gnd pull_up gate on_n pull_down vctl}
 
-    # NMOS: pull-down driver and output device, then the l=20 stack
+    # NMOS: pull-down driver and output device, then the l=8 stack
     set n2a [hs_mos n 1 0.5 1 10.0 2.34]
     # xfinal_n is one finger of 3 um: its ring top is level with xdown_n's
     set n2b [hs_mos n 3 0.5 1 17.0 1.59]
-    set n1 [hs_mos n 0.42 20 2 $xc 6.38]
-    # PMOS: pull-up driver and output device, then the two l=20 stacks
+    set n1 [hs_mos n 0.42 8 2 [expr {$xc + 3.0}] 6.38]
+    # PMOS: pull-up driver and output device, then the l=20 latch and the l=8 stack
     set p3a [hs_mos p 1 0.5 1 21.0 20.885]
     # xfinal_p is one finger of 6 um: its ring bottom is level with xup_p's
     set p3b [hs_mos p 6 0.5 1 27.0 21.385]
     set p2 [hs_mos p 0.42 20 2 [expr {$xc + 1.0}] 27.565]
-    set p1 [hs_mos p 0.42 20 2 $xc 30.955]
+    set p1 [hs_mos p 0.42 8 2 $xc 30.955]
 
     # xdown_n: pull_down | gnd, gate on_n
     hs_tie $n2a 1
@@ -347,7 +356,7 @@ proc draw_klara_hsbuf {} {
     hs_sd $p1 0 ch pull_down
     hs_sd $p1 2 ch vctl
     hs_gate_bar $p1 bot 0 1
-    hs_gate $p1 bot [hs_fx $p1 0] ch on_n
+    hs_gate $p1 bot [expr {[lindex [dict get $p1 ring] 0] - 0.6}] ch on_n
 
     # rails and on_n leave on the left, gate on the right
     set xr [expr {[lindex [dict get $p2 edge] 2] + 0.5}]
@@ -513,7 +522,8 @@ if {![info exists hs_hscomp_turn]} { set hs_hscomp_turn 270 }
 
 # ---------------------------------------------------------------------------
 # klara_hscomp, bottom up: the N row (delay cap, bias sink, the turn-off
-# leg's sink and switch, range switches) facing channel C; the sink array,
+# leg's sink and switch, range switches, then the range L boost and the
+# range inverter) facing channel C; the sink array,
 # whose buses reach down into C and up into A; channel A; the common-gate
 # pair, mirrored about the array's axis; channel B; the P row facing B (the
 # turn-off leg's inverter NMOS and the gain stage's NMOS on the left, then
@@ -597,7 +607,6 @@ proc draw_klara_hscomp {} {
     load klara_hscomp
     hs_reset
     set ax 26.1
-    set xe 52.2
 
     # N row
     set yr 4.1
@@ -610,9 +619,19 @@ proc draw_klara_hscomp {} {
     set osk [hs_mos n 5 20 1 31.18 $yr]
     set osw [hs_mos n 1 0.5 1 44.11 $yr {viagt 100}]
     set rng [hs_mos n 1 0.5 2 47.685 $yr {viagt 100}]
+    # range L boost: pair, leg, enable and range switches, then the range inverter
+    set bre [hs_mos_after $rng n 4 2 2 $yr 1.05]
+    set bse [hs_mos_after $bre n 5 2 2 $yr 1.05]
+    set blg [hs_mos_after $bse n 5 1.25 1 $yr 1.05]
+    set ben [hs_mos_after $blg n 1 0.5 1 $yr 2.0 {viagt 100}]
+    set bsl [hs_mos_after $ben n 1 0.5 1 $yr 2.0 {viagt 100}]
+    set inn [hs_mos_after $bsl n 1 1 1 $yr 1.05]
+    set inp [hs_mos_after $inn p 1 1 1 $yr 2.5]
+    set xe [expr {[lindex [dict get $inp edge] 2] + 4.5}]
 
     set top [expr {[lindex [dict get $osk edge] 3] + 0.9}]
-    hs_channel C $top 1.0 {on_sink on_low pull_bias range sense nbias leg_sense leg_replica gnd}
+    hs_channel C $top 1.0 {boost_tail boost_select range_low in vctl on_sink on_low pull_bias range
+        sense nbias leg_sense leg_replica gnd gate_cg}
 
     # xconvert_sink: pull_bias | gnd, gate nbias
     hs_tie $cs 1
@@ -636,6 +655,42 @@ proc draw_klara_hscomp {} {
     hs_sd $rng 2 C leg_sense
     hs_gate_bar $rng top 0 1
     hs_gate $rng top [expr {[lindex [dict get $rng ring] 2] + 0.6}] C range
+    # xboost_replica, xboost_sense: boost_tail | drain | boost_tail, gates nbias;
+    # rings to gnd on their top side
+    foreach {d drain} [list $bre gate_cg $bse sense] {
+        hs_sd $d 0 C boost_tail
+        hs_sd $d 1 C $drain
+        hs_sd $d 2 C boost_tail
+        hs_gate_bar $d top 0 1
+        hs_gate $d top [hs_fx $d 0] C nbias
+        hs_ring $d top [expr {[hs_sx $d 2] + 0.6}] C gnd
+    }
+    # xboost_leg: on_sink | boost_tail, gate nbias
+    hs_sd $blg 0 C on_sink
+    hs_sd $blg 1 C boost_tail
+    hs_gate $blg top [hs_fx $blg 0] C nbias
+    hs_ring $blg top [expr {[hs_sx $blg 1] + 0.6}] C gnd
+    # xboost_enable: boost_tail | boost_select, gate in
+    hs_sd $ben 0 C boost_tail
+    hs_sd $ben 1 C boost_select
+    hs_gate $ben top [expr {[lindex [dict get $ben ring] 0] - 0.6}] C in
+    hs_ring $ben top [expr {[hs_sx $ben 1] + 0.6}] C gnd
+    # xboost_range: boost_select | gnd, gate range_low
+    hs_tie $bsl 1
+    hs_sd $bsl 0 C boost_select
+    hs_sd $bsl 1 C gnd
+    hs_gate $bsl top [expr {[lindex [dict get $bsl ring] 2] + 0.6}] C range_low
+    # xrange_n: range_low | gnd, gate range
+    hs_tie $inn 1
+    hs_sd $inn 0 C range_low
+    hs_sd $inn 1 C gnd
+    hs_gate $inn top [hs_fx $inn 0] C range
+    # xrange_p: range_low | vctl, gate range; its well on vctl
+    hs_tie $inp 1
+    hs_sd $inp 0 C range_low
+    hs_sd $inp 1 C vctl
+    hs_gate $inp top [hs_fx $inp 0] C range
+
     # xdelay: top plate (metal4) to sense, bottom plate (metal4 strip) to gnd
     foreach {dx net} {-0.73 sense 1.67 gnd} {
         set x [expr {3.93 + $dx}]
@@ -652,7 +707,7 @@ proc draw_klara_hscomp {} {
     lassign [dict get $arr ring] - - - atop
     hs_channel A [expr {$atop + 0.9}] 1.0 {gnd gate_cg sense in vctl}
     set buses [dict get $arr buses]
-    foreach net {gnd leg_replica leg_sense nbias sense} {
+    foreach net {gnd leg_replica leg_sense nbias sense gate_cg} {
         foreach x [dict get $buses $net] { hs_run $x $ay C $net }
     }
     foreach net {gnd gate_cg sense} {
@@ -677,8 +732,12 @@ proc draw_klara_hscomp {} {
     set gn [hs_mos n 1 1 1 23.86 [expr {$yb + 1.79}]]
     # its well abuts the gain PMOS's
     set ch [hs_mos p 1 1 2 30.225 [expr {$yb + 1.985}]]
-    set gp [hs_mos p 1 1 1 34.45 [expr {$yb + 1.985}]]
+    set gp [hs_mos p 1 0.5 1 34.45 [expr {$yb + 1.985}]]
     set pl [hs_mos p 10 1 10 43.835 [expr {$yb + 6.485}]]
+    # the three wells as one, since the gain PMOS is narrower than its gap
+    lassign [dict get $ch edge] - wy0 wx0 wy1
+    lassign [dict get $pl edge] wx1 - - -
+    klara_paint nwell $wx0 $wy0 $wx1 $wy1
     # rings of the three wells joined on li; the pull-up limit's ties them to vctl
     foreach {a b} [list $ch $gp $gp $pl] {
         set y [dict get $a y]
@@ -704,7 +763,7 @@ proc draw_klara_hscomp {} {
     # xgain_p: pull | on_n, gate sense
     hs_sd $gp 0 B pull
     hs_sd $gp 1 B on_n
-    hs_gate $gp bot [hs_fx $gp 0] B sense
+    hs_gate $gp bot [expr {[lindex [dict get $gp ring] 0] - 0.6}] B sense
     # xpull_limit: vctl on even strips (the outer ones tie the well), pull on
     # odd ones, gate pull_bias
     hs_tie $pl 0
@@ -722,6 +781,8 @@ proc draw_klara_hscomp {} {
     hs_link 40.0 A B sense
     hs_link 20.0 A B vctl
     hs_link 14.0 A B gnd
+    hs_link [expr {$xe - 3.0}] C A in
+    hs_link [expr {$xe - 4.0}] C A vctl
 
     set ports [dict create]
     dict set ports in [hs_pin A in [expr {$xe - 1.0}]]
