@@ -372,7 +372,8 @@ proc draw_klara_lsbuf {} {
 # klara_lscomp: one row of devices, gates down to a strap channel below it,
 # diffusions up to one above it.  Each pair is dummy | replica | sense |
 # dummy, the replica and the sense device each in its own guard ring with its
-# dummy on the outer side, mirrored about the middle of the pair.
+# dummy on the outer side, mirrored about the middle of the pair; the source
+# pair's shields stand outside it.
 
 proc draw_klara_lscomp {} {
     global low_via low_drawn
@@ -393,16 +394,17 @@ proc draw_klara_lscomp {} {
     set row $y
     set x0 10.2
 
-    # pmos: pull-up limit, gain stage, source pair, in one n-well
+    # pmos: pull-up limit, gain stage, source pair and its shields, in one n-well
     set x $x0
     set pmos {}
-    foreach {name dummies} {xpull_limit 0 xgain_p 0 xsource_replica 1 xsource_sense 1} {
+    foreach {name dummies} {xpull_limit 0 xgain_p 0 xshield_replica 0 xsource_replica 1
+                            xsource_sense 1 xshield_sense 0} {
         set d [low_dev p $s $name $x $row bottom $dummies]
         lappend pmos $d
         set x [expr {[lindex [dict get $d bbox] 2] + $gap}]
     }
     low_well_gaps $pmos $row
-    lassign $pmos limit gain_p src_rep src_sense
+    lassign $pmos limit gain_p shield_rep src_rep src_sense shield_sense
     # nmos: gain stage, common-gate pair
     set gain_n [low_dev n $s xgain_n $x $row bottom]
     set x [expr {[lindex [dict get $gain_n bbox] 2] + $gap}]
@@ -421,7 +423,7 @@ proc draw_klara_lscomp {} {
 
     # diffusion straps; port nets two pitches apart for their pins
     set y [expr {$top + 1.0}]
-    foreach n {gnd pull in gate_cg on_ls sense vctl} {
+    foreach n {gnd pull in gate_cg on_ls sense vctl replica_mid sense_mid} {
         low_strap m.$n $y
         set y [expr {$y + $p}]
     }
@@ -438,16 +440,26 @@ proc draw_klara_lscomp {} {
 
     # each dummy shorted to its outer column
     set n [lindex [dict get $s xsource_replica] 2]
-    lassign [low_dummied $n m.vctl m.gate_cg nb.pbias nb.vctl left] cols gates
+    lassign [low_dummied $n m.vctl m.replica_mid nb.pbias nb.vctl left] cols gates
     low_cols $src_rep $cols
     low_gates $src_rep $gates
     low_ring $src_rep left m.vctl
 
     set n [lindex [dict get $s xsource_sense] 2]
-    lassign [low_dummied $n m.vctl m.sense nb.pbias nb.vctl right] cols gates
+    lassign [low_dummied $n m.vctl m.sense_mid nb.pbias nb.vctl right] cols gates
     low_cols $src_sense $cols
     low_gates $src_sense $gates
     low_ring $src_sense right m.vctl
+
+    set n [lindex [dict get $s xshield_replica] 2]
+    low_cols $shield_rep [low_alt $n m.gate_cg m.replica_mid]
+    low_gates $shield_rep [lrepeat $n nb.pbias]
+    low_ring $shield_rep left m.vctl
+
+    set n [lindex [dict get $s xshield_sense] 2]
+    low_cols $shield_sense [low_alt $n m.sense_mid m.sense]
+    low_gates $shield_sense [lrepeat $n nb.pbias]
+    low_ring $shield_sense right m.vctl
 
     set n [lindex [dict get $s xgain_n] 2]
     low_cols $gain_n [low_alt $n m.on_ls m.gnd]

@@ -124,17 +124,18 @@ With all inputs at 0 V and the output held at 4 V, at ff_hot, range H (`signoff 
 | bias | 9.5 nA |
 | four high-side comparators | 29.3 nA |
 | four high-side buffers | 1.5 nA |
-| four low-side comparators | 47.6 nA |
+| four low-side comparators | 45.9 nA |
 | four low-side buffers | 0.7 nA |
 | switch, well and junction leakage | 0.4 nA |
-| total | 88.9 nA |
+| total | 87.3 nA |
 
-The drain row reads 89.4 nA on the extracted channel. At 5 V the four low-side comparators draw
-525.5 of 555 nA (tt), against 31.8 nA at 4 V.
+The drain row reads 87.7 nA on the extracted channel. With the output at 5 V the bench's supply
+reads 63.5 nA at tt, 48.4 nA at ss_cold and 93.3 nA at ff_hot, against 58.5, 44.6 and 85.3 nA
+at 4 V (`signoff sim` of `drain_parts` with `--at vdd=4.0,5.0`, schematic leaves).
 
 ## Area
 
-One channel is drawn: 33,939 um2 (about 140 by 248 um), with the power PMOS at the top, the
+One channel is drawn: 36,085 um2 (about 139 by 264 um), with the power PMOS at the top, the
 comparators and buffers in an n-well ring on out, and the low-side NMOS at the bottom.
 
 ![klara_channel layout](plots/klara_channel_layout.png)
