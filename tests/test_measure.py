@@ -166,6 +166,14 @@ class ReversePct(unittest.TestCase):
         reverse = measure.reverse_pct(time, np.full_like(time, V_OUT), [v_in], [i_in + ringing], WINDOWS)
         self.assertLess(reverse, 0.01)
 
+    def test_reverse_charge_under_ringing(self):
+        time = time_grid(CYCLES)
+        forward = np.array([30e-9, 30e-9, 28e-9, 30e-9])
+        v_in, i_in = electrode(time, forward, forward * np.array([0.10, 0.01, 0.02, 0.10]))
+        ringing = 2e-6 * np.where(np.arange(time.size) % 2 == 0, 1.0, -1.0)
+        reverse = measure.reverse_pct(time, np.full_like(time, V_OUT), [v_in], [i_in + ringing], WINDOWS)
+        self.assertAlmostEqual(reverse, 2.0, delta=0.02)
+
     def test_dead_input_fails(self):
         time = time_grid(CYCLES)
         v_in, i_in = electrode(time, [30e-9] * 4, [0.3e-9] * 4)
