@@ -56,13 +56,18 @@ mismatch: extract
 	python3 tools/record.py samples build/mismatch/spec eff_pct,reverse_pct,share_pct,hs_toggles,ls_toggles \
 	  > build/mismatch.md
 
-# range L's running and start-up floors: six peaks at the sign-off corners, four runs at a time
+# both spans at the sign-off corners, seven runs at a time: range L's floors from 1.0 to
+# 1.6 V, running and from 0 V, then points inside both spans, running only
+PEAK_FIGURES := peak_v,output_v,eff_pct,share_pct,reverse_pct,hs_toggles,ls_toggles,ip_ua,settled,at_target,running
 peaks: extract
-	signoff sim benches/peaks.toml peaks --corner tt,ss_cold,ff_hot --at vpk_l=1.0,1.1,1.2,1.3,1.4,1.5 \
-	  --samples 0 -j 4 --out build/peaks | tee build/peaks.log
-	python3 tools/record.py peaks \
-	  peak_v,output_v,eff_pct,share_pct,reverse_pct,hs_toggles,ls_toggles,ip_ua,settled,at_target,running,cycles_90,start_v,started \
-	  < build/peaks.log > build/peaks.md
+	signoff sim benches/peaks.toml peaks --corner tt,ss_cold,ff_hot --at vpk_l=1.0,1.1,1.2,1.3,1.4,1.5,1.6 \
+	  --samples 0 -j 7 --out build/peaks | tee build/peaks.log
+	signoff sim benches/peaks.toml peaks_running_l --corner tt,ss_cold,ff_hot --at vpk_l=2.0,2.5 \
+	  --samples 0 -j 7 --out build/peaks_running_l | tee -a build/peaks.log
+	signoff sim benches/peaks.toml peaks_running_h --corner tt,ss_cold,ff_hot --at vdd=3.0,3.5,4.5 \
+	  --samples 0 -j 7 --out build/peaks_running_h | tee -a build/peaks.log
+	python3 tools/record.py peaks $(PEAK_FIGURES),cycles_90,start_v,started \
+	  peaks_running_l $(PEAK_FIGURES) peaks_running_h $(PEAK_FIGURES) < build/peaks.log > build/peaks.md
 	python3 tools/record.py floors peaks running,started < build/peaks.log >> build/peaks.md
 
 # comma for make's call

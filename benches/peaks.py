@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""KLARA peak bench: range L at one electrode peak, running from a charged output and starting from 0 V."""
+"""KLARA peak bench: one RANGE setting at one electrode peak, running from a charged output and,
+unless told otherwise, starting from 0 V."""
 
 import argparse
 import math
@@ -17,6 +18,9 @@ START_LIMIT = 20
 FRACTION = 0.9
 
 FIGURES = ("peak_v", "eff_pct", "share_pct", "reverse_pct", "hs_toggles", "ls_toggles")
+
+# the corner parameter that names each range's peak
+TARGETS = {"L": "SIGNOFF_VPK_L", "H": "SIGNOFF_VDD"}
 
 
 def _flag(value, name):
@@ -85,17 +89,20 @@ def operating_state(result, settled_runs, target):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--range", choices=sorted(TARGETS), default="L", help="RANGE strap (default L)")
+    parser.add_argument("--running-only", action="store_true", help="no start-up run from 0 V")
     rectifier.add_arguments(parser)
     arguments = parser.parse_args()
     rectifier.check_arguments(arguments)
 
-    target = rectifier.require_number("SIGNOFF_VPK_L")
+    strap = arguments.range
+    target = rectifier.require_number(TARGETS[strap])
     setup = rectifier.setup_from_environment(arguments.cells)
-    log(f"peaks at {setup.corner}: target peak {target:.4f} V")
+    log(f"peaks {strap} at {setup.corner}: target peak {target:.4f} V")
 
     # running, from a charged output
     settled_runs = []
-    result = rectifier.trim(setup, "L", target, arguments.settle, arguments.measure,
+    result = rectifier.trim(setup, strap, target, arguments.settle, arguments.measure,
                             settled_runs=settled_runs)
     state = operating_state(result, settled_runs, target)
     at_target = 1 if state.converged and state.settled else 0
@@ -119,9 +126,12 @@ def main():
         return 1
     is_running = running(figures["hs_toggles"], figures["share_pct"])
     print_figure("running", is_running)
+    if arguments.running_only:
+        rectifier.cost_summary(setup)
+        return 0
 
     # start-up, from a discharged output
-    waves = rectifier.simulate(setup, "startup", state.ip, "L", 0.0, START_CYCLES, ["v(out)"])
+    waves = rectifier.simulate(setup, "startup", state.ip, strap, 0.0, START_CYCLES, ["v(out)"])
     rectifier.cost_summary(setup)
     windows = measure.cycle_windows(0, START_CYCLES)
     means = measure.cycle_means(waves["time"], waves["v(out)"], windows)

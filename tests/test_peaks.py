@@ -127,9 +127,9 @@ class PassiveBench(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def run_bench(self, environment):
-        return subprocess.run([sys.executable, "benches/peaks.py", "--settle", "12", "--cells", str(PASSIVE)],
-                              cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    def run_bench(self, environment, *options):
+        return subprocess.run([sys.executable, "benches/peaks.py", "--settle", "12", "--cells", str(PASSIVE),
+                               *options], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
 
     def test_passive_channels_neither_run_nor_start(self):
         result = self.run_bench(self.environment)
@@ -145,6 +145,22 @@ class PassiveBench(unittest.TestCase):
         # the diodes alone charge the output from 0 V to its passive level
         self.assertLessEqual(figures["cycles_90"], 20)
         self.assertAlmostEqual(figures["start_v"], figures["output_v"], delta=0.05 * figures["output_v"])
+
+    def test_range_h_running_only(self):
+        # range H takes its peak from vdd; 2.0 V keeps the stand-in diodes' run short
+        environment = dict(self.environment, SIGNOFF_VDD="2.0")
+        result = self.run_bench(environment, "--range", "H", "--running-only")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = parse_figures(result.stdout)
+        self.assertAlmostEqual(figures["peak_v"], 2.0, delta=0.02)
+        self.assertEqual(figures["running"], 0)
+        self.assertNotIn("cycles_90", figures)
+        self.assertNotIn("started", figures)
+
+    def test_missing_range_h_peak_fails(self):
+        result = self.run_bench(self.environment, "--range", "H", "--running-only")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("SIGNOFF_VDD", result.stderr)
 
     def test_missing_peak_fails(self):
         environment = dict(self.environment)
