@@ -47,3 +47,29 @@ ss, 0 C last 60 to 100 us; to stay under 2% a closure begun at the peak must end
 
 None holds every sample; the closure's length at a 1.4 V rail, not the leg or the opening path
 alone, sets the reverse charge. The miss is listed in the pending list with its figure.
+
+## Range L's closure time
+
+The mismatch misses above, and the peak sweep's 2.2% at 1.3 V and 8.7% at 1.4 V at ss, 0 C,
+came from closures begun near the electrode's peak that lasted 60 to 100 us. The closure-time
+bench now bounds the time from the current's zero to the gate opening at 20 us. The attempts
+below ran on Magic's extraction of the previous channel with the new devices written in beside
+it, one channel on its own bias at a 1.2 V rail (closure time at ss, 0 C / tt / ff, 70 C), and
+on the four-channel bench at fixed drives (tt 79.3 uA, the others 80.2 uA) for range L and
+227 uA at tt for range H.
+
+| Attempt | Closure time | Other figures | Kept or dropped |
+|---|---|---|---|
+| a range L sink of 5/2.5 on the turn-off leg, gain PMOS 1/0.5, buffer stacks 4 um | 12.2 / 5.5 / 2.2 us | range L efficiency 95.9 / 95.8 / 95.9% against 96.9%, 9 to 13 closures a window; at tt a closure 68 us after the current's zero (0.9%) | dropped: each closure ends at once, so the dumps cost a point, and the 1 : 1 pair still closes late near the peak |
+| the turn-off leg's own sink at 5/2.5 at both ranges, same buffer | 15.4 / 7.4 / 3.2 us | | dropped with the one above |
+| pair and leg boosted at range L, pair 1 : 1, leg 5/5, gated by the input | 15.7 / 6.9 / 2.5 us | range L efficiency 97.4 / 97.4 / 97.3%; range L switch-on point over 30 samples (schematic) +1.0 to +15.5 mV at mean -/+ 3 sigma | dropped: too little margin against a negative point |
+| the same boost at both ranges | | range H 96.7% against 98.35%, control current 2.16 uA, 34 closures | dropped: the boost stays at range L |
+| pair 8 : 12 | 16.3 / 8.0 / 3.3 us | range L point +16.1 to +30.6 mV; at ss, 0 C with the output at 1.0 V the points are 49.4 (H) and 48.4 mV (L) | dropped for the 1.0 V points |
+| pair 8 : 10, leg 5/1.25, stacks 8 um (first stage's NMOS) and 20 um (PMOS) | 13.7 / 6.3 / 2.6 us | range L efficiency 97.0 / 97.1 / 96.8%; range H 98.35%; 1.0 V points 52.2 (H) and 45.7 mV (L) | dropped for the 1.0 V points |
+| pair 8 : 9, leg 5/1.25, both stacks 8 um | 12.0 / 5.4 / 2.3 us | 1.0 V points 48.0 (H) and 38.3 mV (L); range L point +3.0 to +17.7 mV | dropped: 4.2 sigma from a negative point |
+| pair 8 : 10, leg 5/1.25, both stacks 4 um | | range H control current 0.84 against 0.62 uA, efficiency 98.14%; 1.0 V points 48.5 (H) and 41.1 mV (L) | dropped: the first stage's crowbar at range H |
+| pair 8 : 10, leg 5/1.25, both stacks 8 um | 11.8 / 5.3 / 2.2 us | 1.0 V points 48.9 (H) and 42.4 mV (L) | kept |
+
+Kept: the last, drawn. On the drawn channel the closure-time row reads 5.6 us at tt, 13.1 us at
+ss, 0 C and 2.2 us at ff, 70 C (whole IP, bias settled). The switch-on points at a 1.0 V output
+stay past 40 mV at ss, 0 C, as before; the crossing record gives the drawn figures.
