@@ -63,9 +63,9 @@ xgain_p on_n sense pull vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 xgain_n on_n sense gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
-* range L boost: while the input is above an NMOS threshold at range L, the pair's
-* sinks carry about nine times their own current and the turn-off leg about eight
-* times its own. Range L's comparator otherwise runs on a few nA, so a closure lasted
+* range L boost: while the input is above an NMOS threshold at range L, a second sink
+* pair of W/L 4 and 5 stands beside the base pair's 0.5 each, and W/L 4 beside the
+* turn-off leg's 0.25. Range L's comparator otherwise runs on a few nA, so a closure lasted
 * 60 us past the current's zero at a 1.2 V rail, ss, 0 C, and it tripped up to 70 us
 * late near the electrode's peak. The boost is off with the input at ground, so the
 * idle drain is unchanged, and it switches on and off far from the switch-on point.

@@ -15,8 +15,8 @@ charge it has integrated near the peak, so the switch could close 60 to 70 us af
 current's zero.
 
 Fix: while its input is above an NMOS threshold at range L, each comparator switches in a
-second sink pair, 8/2 on the replica and 10/2 on the sense node, and a 5/1.25 sink on the
-turn-off leg, about nine and eight times the bias sinks. The pair's 8 : 10 puts range L's static
+second sink pair, 8/2 on the replica and 10/2 on the sense node (W/L 4 and 5 beside the base
+pair's 0.5 each), and a 5/1.25 sink beside the turn-off leg's 5/20. The pair's 8 : 10 puts range L's static
 point at about +8 mV, so the node leaks away what it gathered once the input falls back. The
 input gates the boost, so it is off with the inputs at ground (the drain row) and switches on and
 off far from the switch-on point. The buffer's stacks are 8 um long and the gain PMOS 1/0.5.
