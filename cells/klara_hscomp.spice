@@ -63,6 +63,7 @@ xgain_p on_n sense pull vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 xgain_n on_n sense gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
+
 * range L boost: while the input is above an NMOS threshold at range L, a second sink
 * pair of W/L 4 and 5 stands beside the base pair's 0.5 each, and W/L 4 beside the
 * turn-off leg's 0.25. Range L's comparator otherwise runs on a few nA, so a closure lasted
