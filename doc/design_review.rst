@@ -173,3 +173,79 @@ the ends of each range's span. The findings and what covers them in this version
      - Now: the ``model`` bench prints the four figures and project goals in
        signoff/klara.toml bound them at every corner; a goal still missed stands in
        ``signoff/pending`` with its figure.
+   * - R21
+     - At range L a closure is a timer: at ss, 0 C and a 1.3 to 1.4 V rail it lasted 60 to 100 us,
+       so a closure begun near the electrode's peak returned 2 to 9% of the forward charge.
+     - major
+     - While its input is up at range L, each high-side comparator switches in a second sink
+       pair (8/2 and 10/2) and a sink beside its turn-off leg (5/1.25); the gate buffer's stacks
+       are 8 um long (note "Range L's closure begun at the current's zero").
+     - Now: ``closure_time`` (project row closure_time_l, at most 20 us at every corner), the
+       span rows. Recorded outside CI: ``make peaks`` and ``make mismatch``.
+   * - R22
+     - The span rows looked only at the ends of each span.
+     - major
+     - Every corner's params gain span_l_mid (1.4 V) and span_h_mid (3.5 V); the span benches
+       drive all three points and print the worst.
+     - Now: ``span_l`` and ``span_h`` at every corner.
+   * - R23
+     - At ss, 0 C with the output at 1.0 V the high-side points reach 43 mV and range H opens
+       52 mV below the output.
+     - minor
+     - The range L boost lowers neither point there; a lower static point at range L brings
+       range L under 40 mV but halves the margin against a negative point at tt, so it was not
+       taken (note "Reverse charge at the ends of the span and under mismatch").
+     - Recorded outside CI: ``make crossings``; the miss stands in ``signoff/pending``.
+   * - R24
+     - The low-side comparators drew 16 times more at 5 V than at 4 V.
+     - minor
+     - Each source of the low-side pair is a wide unit under a short shield, so the idle sense
+       node stays at the rail up to 5.5 V (note "Low-side comparators at a 5 V output").
+     - Now: ``span_h`` prints the control current at span_h_max (max_iq_ua).
+   * - R25
+     - A steady 0.1 to 0.2 uA seemed to flow from the rectifier into each input at range L.
+     - minor
+     - It was the trapezoidal method's step-to-step ringing, counted sample by sample; the charge
+       figures now take each step's trapezoid (note "Reverse charge from the integration's
+       ringing").
+     - Now: unit tests of ``benches/measure.py``; the model's reverse-charge goal.
+   * - R26
+     - One span run took up to 22 CPU minutes and timed out under load.
+     - major
+     - The span trims start from closed-form guesses and never in the half-working state of range
+       L's floor; no run of the sign-off takes more than 10 CPU minutes.
+     - Now: the CI time in the README, from each run's log.
+   * - R27
+     - At ss, 0 C a 1.3 or 1.4 V peak started from 0 V stayed at 0.65 to 0.79 V.
+     - minor
+     - The faster range L control; the datasheet gives the measured floors.
+     - Recorded outside CI: ``make peaks``.
+   * - R28
+     - A static RANGE-selected bias boost breaks the drain row at range L.
+     - blocker
+     - The boost flows only while the channel's input is above an NMOS threshold; the shared bias
+       core is unchanged.
+     - Now: ``drain`` at ff_hot, both RANGE settings.
+   * - R29
+     - The drawn bias's extraction would drop the xpo_tc scaling of its resistor.
+     - major
+     - The merging script is to rewrite every res_xhigh_po length with the xpo_tc expression.
+     - Later: the bias is not drawn yet.
+   * - R30
+     - Ending a closure on the switch's own voltage cannot place the end within 20 us.
+     - major
+     - The bound falls on the closure's own time after the comparator turns; the boosted pair's
+       static point only lets the sense node leak.
+     - Now: ``closure_time``.
+   * - R31
+     - Fixed span points cannot catch a failure that depends on where closures fall.
+     - major
+     - A bench starts a closure at the current's zero at a 1.2 V rail, on the whole IP with its
+       bias settled, and a project row bounds the time until the gate opens at 20 us.
+     - Now: ``closure_time`` at every corner.
+   * - R34
+     - The model ended every closure where its current reversed, so it returned no reverse charge.
+     - major
+     - The model ends each high-side closure on its fitted on-time, taken against the input's
+       slope from a closure begun at the current's zero.
+     - Now: the ``model`` bench's reverse-charge goal at every corner.
