@@ -39,7 +39,7 @@ extract: layout
 
 # records outside CI, written to doc/ (failures too)
 crossings: extract
-	signoff sim benches/crossings.toml switch_on drain bias startup \
+	signoff sim benches/crossings.toml switch_on drain bias startup closure_time \
 	  --corner ss_hot,ff_cold,ss_cold_passives_low,ff_hot_passives_high --samples 0 --out build/crossings/blocks \
 	  | tee build/crossings.log
 	signoff sim benches/crossings.toml switch_on --corner tt,ss_cold,ff_hot,ss_hot,ff_cold \
@@ -47,7 +47,7 @@ crossings: extract
 	signoff sim benches/crossings.toml switch_on --corner tt,ss_cold,ff_hot,ss_hot,ff_cold \
 	  --at vpk_l=1.0,5.0 --samples 0 --out build/crossings/rails_l | tee -a build/crossings.log
 	python3 tools/record.py switch_on hs_h_mv,hs_l_mv,ls_h_mv,ls_l_mv,hs_h_off_mv,hs_l_off_mv,ls_h_off_mv,ls_l_off_mv \
-	  drain drain_h_na,drain_l_na bias start_pct,static_na startup cycles_90,final_v \
+	  drain drain_h_na,drain_l_na bias start_pct,static_na startup cycles_90,final_v closure_time closure_us \
 	  < build/crossings.log > build/crossings.md
 
 mismatch: extract
