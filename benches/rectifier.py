@@ -110,23 +110,48 @@ def setup_from_environment(cells=None):
     return Setup(header, netlist, directory, cells, corner)
 
 
-def expected_output(peak):
-    return peak - OVERSHOOT_AT_ZERO - OVERSHOOT_PER_VOLT * peak
+def expected_output(peak, overshoot=(OVERSHOOT_AT_ZERO, OVERSHOOT_PER_VOLT)):
+    at_zero, per_volt = overshoot
+    return peak - at_zero - per_volt * peak
 
 
-def first_guess_ip(peak):
+def first_guess_ip(peak, overshoot=(OVERSHOOT_AT_ZERO, OVERSHOOT_PER_VOLT)):
     """Electrode amplitude from the charge balance at the expected mean output."""
-    v_out = expected_output(peak)
+    v_out = expected_output(peak, overshoot)
     return (math.pi / 4) * (v_out / measure.LOAD_RESISTANCE
                             + 4 * measure.FREQUENCY * measure.ELECTRODE_CAPACITANCE * v_out
                             + 2 * v_out / measure.ELECTRODE_RESISTANCE)
 
 
+def electrode_start(ip, v_out):
+    """Electrode voltages at t = 0 of a running rectifier, one for each channel.
+
+    A sine current into the electrode capacitance climbs from the low clamp (0 V) in its
+    positive half and falls from the high clamp (the output) in its negative half.
+    """
+    swing = ip / (2 * math.pi * measure.FREQUENCY * measure.ELECTRODE_CAPACITANCE)
+    voltages = []
+    for phase in measure.ELECTRODE_PHASES:
+        angle = math.radians(phase) % (2 * math.pi)
+        if angle < math.pi:
+            voltages.append(min(v_out, swing * (1 - math.cos(angle))))
+        else:
+            voltages.append(max(0.0, v_out - swing * (1 + math.cos(angle))))
+    return voltages
+
+
 # deck
 
-def deck_text(setup, ip, strap, v_start, cycles, vectors, data_name):
+GUARDS = ("<", ">")
+
+
+def deck_text(setup, ip, strap, v_start, cycles, vectors, data_name, electrodes=False, guard=None):
+    """A run's deck. electrodes starts the electrodes as in a running state at v_start;
+    guard (comparison, level) ends the run where v(out) crosses the level."""
     if strap not in STRAPS:
         raise BenchError(f"range must be H or L, not {strap!r}")
+    if guard is not None and (len(guard) != 2 or guard[0] not in GUARDS or not guard[1] > 0):
+        raise BenchError(f"bad guard {guard!r}")
     stop = cycles * measure.PERIOD
     lines = [f"KLARA four-channel run, range {strap}, ip {ip:.6g} A, {cycles} cycles",
              f".include {setup.header}",
@@ -135,13 +160,18 @@ def deck_text(setup, ip, strap, v_start, cycles, vectors, data_name):
     lines += [f".param ip={ip:.9g}",
               f".include {BODY}",
               STRAPS[strap],
-              f".ic v(out)={v_start:.6g} v(vctl)={v_start:.6g}",
-              f".option {OPTIONS}",
+              f".ic v(out)={v_start:.6g} v(vctl)={v_start:.6g}"]
+    if electrodes:
+        lines.append(".ic " + " ".join(f"v(el{k})={v:.6g}"
+                                       for k, v in zip(measure.CHANNELS, electrode_start(ip, v_start))))
+    lines += [f".option {OPTIONS}",
               f".tran {MAX_STEP:g} {stop:.12g} 0 {MAX_STEP:g}",
               ".control",
               "set num_threads=1",
-              "save " + " ".join(vectors),
-              "run",
+              "save " + " ".join(vectors)]
+    if guard is not None:
+        lines.append(f"stop when v(out) {guard[0]} {guard[1]:.6g}")
+    lines += ["run",
               "set wr_singlescale",
               "set wr_vecnames",
               f"wrdata {data_name} " + " ".join(vectors),
@@ -151,8 +181,9 @@ def deck_text(setup, ip, strap, v_start, cycles, vectors, data_name):
     return "\n".join(lines) + "\n"
 
 
-def read_waves(path, vectors, stop):
-    """Columns of a wrdata file by name; any fault in the file raises."""
+def read_waves(path, vectors, stop, short=False):
+    """Columns of a wrdata file by name; any fault in the file raises, and so does a run
+    that ends before stop unless short allows it."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name} was not written")
@@ -177,7 +208,7 @@ def read_waves(path, vectors, stop):
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise BenchError(f"{path.name}: time does not increase")
-    if time[-1] < stop - measure.EDGE_TOLERANCE:
+    if time[-1] < stop - measure.EDGE_TOLERANCE and not short:
         raise BenchError(f"{path.name} ends at {time[-1]:.6g} s, short of {stop:.6g} s")
     return {name: table[:, names.index(name)] for name in ["time"] + list(vectors)}
 
@@ -187,11 +218,12 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(setup, name, ip, strap, v_start, cycles, vectors):
+def simulate(setup, name, ip, strap, v_start, cycles, vectors, electrodes=False, guard=None):
+    """A run's named vectors. A guarded run may end early, where v(out) crossed its guard."""
     data_name = f"{name}.data"
     deck = setup.directory / f"{name}.cir"
     listing = setup.directory / f"{name}.log"
-    deck.write_text(deck_text(setup, ip, strap, v_start, cycles, vectors, data_name))
+    deck.write_text(deck_text(setup, ip, strap, v_start, cycles, vectors, data_name, electrodes, guard))
     (setup.directory / data_name).unlink(missing_ok=True)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -200,24 +232,35 @@ def simulate(setup, name, ip, strap, v_start, cycles, vectors):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.directory,
                                 stdout=output, stderr=subprocess.STDOUT, env=environment)
     cpu = child_cpu_seconds() - before
-    setup.runs.append((name, cycles, cpu))
-    log(f"{name}: {cycles} cycles, {cpu:.2f} s CPU, {cpu / cycles:.3f} s per cycle")
 
-    text = listing.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {name}; see {listing}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
-            raise BenchError(f"ngspice failed on {name}: {line.strip()}")
-    return read_waves(setup.directory / data_name, vectors, cycles * measure.PERIOD)
+    waves = None
+    try:
+        text = listing.read_text(errors="replace")
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited {result.returncode} on {name}; see {listing}")
+        for line in text.splitlines():
+            lowered = line.lower()
+            if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
+                raise BenchError(f"ngspice failed on {name}: {line.strip()}")
+        waves = read_waves(setup.directory / data_name, vectors, cycles * measure.PERIOD,
+                           short=guard is not None)
+    finally:
+        simulated = cycles if waves is None else min(cycles, waves["time"][-1] / measure.PERIOD)
+        setup.runs.append((name, simulated, cpu))
+        log(f"{name}: {simulated:.4g} cycles, {cpu:.2f} s CPU, {cpu / simulated:.3f} s per cycle")
+    return waves
+
+
+def ended_early(waves, cycles):
+    """True when a guarded run stopped before its last cycle ended."""
+    return waves["time"][-1] < cycles * measure.PERIOD - measure.EDGE_TOLERANCE
 
 
 def cost_summary(setup):
     cycles = sum(run[1] for run in setup.runs)
     cpu = sum(run[2] for run in setup.runs)
     if cycles:
-        log(f"ngspice total: {len(setup.runs)} runs, {cycles} cycles, {cpu:.2f} s CPU, "
+        log(f"ngspice total: {len(setup.runs)} runs, {cycles:.4g} cycles, {cpu:.2f} s CPU, "
             f"{cpu / cycles:.3f} s per cycle")
 
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -7,6 +8,8 @@ import unittest
 from pathlib import Path
 
 from synthetic import ROOT
+
+import rectifier  # noqa: E402
 
 PASSIVE = ROOT / "tests" / "cases" / "passive_klara.spice"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
@@ -98,6 +101,20 @@ class PassiveRectifier(unittest.TestCase):
         # the load's 4.7 ms time constant is about 2.9 cycles
         self.assertGreaterEqual(figures["cycles_90"], 3)
         self.assertLessEqual(figures["cycles_90"], 10)
+
+    def test_guarded_run_ends_where_the_output_falls(self):
+        # 50 uA swings the electrodes 1.3 V, short of a 3.5 V output, so the load alone
+        # discharges 100 nF from 3.5 V and crosses 2.975 V after 4.7 ms * ln(3.5 / 2.975)
+        base = Path(self.folder.name)
+        setup = rectifier.Setup(base / "header.spice", base / "leaves.spice", base / "run", (PASSIVE,), "tt")
+        waves = rectifier.simulate(setup, "guarded", 50e-6, "H", 3.5, 3, ["v(out)"], electrodes=True,
+                                   guard=("<", 2.975))
+        self.assertTrue(rectifier.ended_early(waves, 3))
+        self.assertAlmostEqual(waves["time"][-1], 47e3 * 100e-9 * math.log(3.5 / 2.975), delta=0.05e-3)
+        self.assertAlmostEqual(waves["v(out)"][0], 3.5, delta=0.01)
+        self.assertAlmostEqual(waves["v(out)"][-1], 2.975, delta=0.01)
+        self.assertEqual(len(setup.runs), 1)
+        self.assertLess(setup.runs[0][1], 1)
 
     def test_missing_variable_fails_quietly_on_stdout(self):
         environment = dict(self.environment)

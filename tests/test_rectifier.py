@@ -96,6 +96,14 @@ class ReadWaves(unittest.TestCase):
         with self.assertRaises(rectifier.BenchError):
             self.read("\n".join(data_text().splitlines()[1:]) + "\n")
 
+    def test_short_run_of_a_guarded_run(self):
+        time = np.linspace(0, 1.5 * measure.PERIOD, 30)
+        self.path.write_text(data_text(np.column_stack([time, time, time])))
+        waves = rectifier.read_waves(self.path, VECTORS, self.stop, short=True)
+        self.assertAlmostEqual(waves["time"][-1], 1.5 * measure.PERIOD, delta=1e-12)
+        self.assertTrue(rectifier.ended_early(waves, 2))
+        self.assertFalse(rectifier.ended_early(waves, 1.5))
+
 
 class Deck(unittest.TestCase):
     def setUp(self):
@@ -127,6 +135,42 @@ class Deck(unittest.TestCase):
     def test_bad_range(self):
         with self.assertRaises(rectifier.BenchError):
             rectifier.deck_text(self.setup, 85e-6, "M", 0.0, 5, VECTORS, "x.data")
+
+    def test_no_start_or_guard_by_default(self):
+        text = rectifier.deck_text(self.setup, 85e-6, "L", 1.3, 3, VECTORS, "x.data")
+        self.assertNotIn("v(el1)", text)
+        self.assertNotIn("stop", text)
+
+    def test_electrodes_and_guard(self):
+        text = rectifier.deck_text(self.setup, 73.1e-6, "L", 1.3, 3, VECTORS, "x.data",
+                                   electrodes=True, guard=("<", 1.105))
+        lines = text.splitlines()
+        self.assertIn(".ic v(el1)=0 v(el2)=0.945872 v(el3)=1.3 v(el4)=0.354128", lines)
+        self.assertLess(lines.index("stop when v(out) < 1.105"), lines.index("run"))
+        self.assertLess(lines.index("save " + " ".join(VECTORS)), lines.index("stop when v(out) < 1.105"))
+        rising = rectifier.deck_text(self.setup, 60e-6, "L", 0.0, 26, VECTORS, "x.data", guard=(">", 0.45))
+        self.assertIn("stop when v(out) > 0.45", rising.splitlines())
+
+    def test_bad_guard(self):
+        for guard in (("=", 1.0), ("<", 0.0), ("<",), ("<", -1.0)):
+            with self.assertRaises(rectifier.BenchError):
+                rectifier.deck_text(self.setup, 85e-6, "L", 1.0, 3, VECTORS, "x.data", guard=guard)
+
+
+class ElectrodeStart(unittest.TestCase):
+    def test_clamped_sine(self):
+        # 73.1 uA into 20 nF at 615 Hz swings 0.9459 V: phase 90 climbs that far from 0 V,
+        # phase 180 sits at the output, phase 270 has fallen that far from it
+        swing = 73.1e-6 / (2 * np.pi * 615 * 20e-9)
+        self.assertAlmostEqual(swing, 0.9459, delta=1e-4)
+        voltages = rectifier.electrode_start(73.1e-6, 1.3)
+        for value, expected in zip(voltages, (0.0, swing, 1.3, 1.3 - swing)):
+            self.assertAlmostEqual(value, expected, delta=1e-9)
+
+    def test_clamps(self):
+        # a swing larger than the output: phase 90 reaches the output, phase 270 the ground
+        self.assertEqual(rectifier.electrode_start(200e-6, 1.0), [0.0, 1.0, 1.0, 0.0])
+        self.assertEqual(rectifier.electrode_start(60e-6, 0.0), [0.0, 0.0, 0.0, 0.0])
 
 
 class BenchBody(unittest.TestCase):
@@ -167,6 +211,17 @@ class FirstGuess(unittest.TestCase):
     def test_range_l(self):
         expected = (np.pi / 4) * (1.5 - 0.066 - 0.0165 * 1.5) * (1 / 47e3 + 4 * 615 * 20e-9 + 2e-6)
         self.assertAlmostEqual(rectifier.first_guess_ip(1.5), expected, delta=1e-9)
+
+
+class FittedGuess(unittest.TestCase):
+    def test_default_fit_unchanged(self):
+        self.assertAlmostEqual(rectifier.expected_output(1.5), 1.5 - 0.066 - 0.0165 * 1.5, delta=1e-12)
+        self.assertEqual(rectifier.first_guess_ip(4.0), rectifier.first_guess_ip(4.0, (0.066, 0.0165)))
+
+    def test_other_overshoot(self):
+        # 1.4 V less a flat 0.108 V is 1.292 V, which the load and electrodes take 73.54 uA for
+        self.assertAlmostEqual(rectifier.expected_output(1.4, (0.108, 0.0)), 1.292, delta=1e-12)
+        self.assertAlmostEqual(rectifier.first_guess_ip(1.4, (0.108, 0.0)) * 1e6, 73.54, delta=0.01)
 
 
 class NextIp(unittest.TestCase):
