@@ -55,11 +55,11 @@ xdelay sense gnd sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * gain stage, pull-up starved to 100 nA: it sees the slow sense edge, and
 * with no bias it cannot lift on_n, so the power switch rests on at start-up.
-* The gain PMOS is 0.5 um long because at a 1.2 V rail and ss, 0 C it conducts only
-* once the sense node is near ground, and it sets how fast on_n rises there.
+* A gain PMOS of 1/0.5 shortened range L's closure at ss, 0 C by 3 us, but it raised
+* range H's trip point and let range H close after the current's zero at tt (0.75%).
 xpull_limit pull pull_bias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=10
 + ad=6 as=6 pd=21.2 ps=21.2
-xgain_p on_n sense pull vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+xgain_p on_n sense pull vctl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 xgain_n on_n sense gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 + ad=0.6 as=0.6 pd=3.2 ps=3.2

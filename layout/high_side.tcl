@@ -732,12 +732,8 @@ proc draw_klara_hscomp {} {
     set gn [hs_mos n 1 1 1 23.86 [expr {$yb + 1.79}]]
     # its well abuts the gain PMOS's
     set ch [hs_mos p 1 1 2 30.225 [expr {$yb + 1.985}]]
-    set gp [hs_mos p 1 0.5 1 34.45 [expr {$yb + 1.985}]]
+    set gp [hs_mos p 1 1 1 34.45 [expr {$yb + 1.985}]]
     set pl [hs_mos p 10 1 10 43.835 [expr {$yb + 6.485}]]
-    # the three wells as one, since the gain PMOS is narrower than its gap
-    lassign [dict get $ch edge] - wy0 wx0 wy1
-    lassign [dict get $pl edge] wx1 - - -
-    klara_paint nwell $wx0 $wy0 $wx1 $wy1
     # rings of the three wells joined on li; the pull-up limit's ties them to vctl
     foreach {a b} [list $ch $gp $gp $pl] {
         set y [dict get $a y]
@@ -763,7 +759,7 @@ proc draw_klara_hscomp {} {
     # xgain_p: pull | on_n, gate sense
     hs_sd $gp 0 B pull
     hs_sd $gp 1 B on_n
-    hs_gate $gp bot [expr {[lindex [dict get $gp ring] 0] - 0.6}] B sense
+    hs_gate $gp bot [hs_fx $gp 0] B sense
     # xpull_limit: vctl on even strips (the outer ones tie the well), pull on
     # odd ones, gate pull_bias
     hs_tie $pl 0
