@@ -19,7 +19,7 @@ second sink pair, 8/2 on the replica and 10/2 on the sense node (W/L 4 and 5 bes
 pair's 0.5 each), and a 5/1.25 sink beside the turn-off leg's 5/20. The pair's 8 : 10 puts range L's static
 point at about +8 mV, so the node leaks away what it gathered once the input falls back. The
 input gates the boost, so it is off with the inputs at ground (the drain row) and switches on and
-off far from the switch-on point. The buffer's stacks are 8 um long and the gain PMOS 1/0.5.
+off far from the switch-on point. The buffer's stacks are 8 um long.
 
 The figure shows the closure on the closure-time bench with the output held at 1.31 V, the
 output at a 1.4 V peak, before (the previous commit's extracted channel) and after (the drawn

@@ -68,7 +68,9 @@ on the four-channel bench at fixed drives (tt 79.3 uA, the others 80.2 uA) for r
 | pair 8 : 10, leg 5/1.25, stacks 8 um (first stage's NMOS) and 20 um (PMOS) | 13.7 / 6.3 / 2.6 us | range L efficiency 97.0 / 97.1 / 96.8%; range H 98.35%; 1.0 V points 52.2 (H) and 45.7 mV (L) | dropped for the 1.0 V points |
 | pair 8 : 9, leg 5/1.25, both stacks 8 um | 12.0 / 5.4 / 2.3 us | 1.0 V points 48.0 (H) and 38.3 mV (L); range L point +3.0 to +17.7 mV | dropped: 4.2 sigma from a negative point |
 | pair 8 : 10, leg 5/1.25, both stacks 4 um | | range H control current 0.84 against 0.62 uA, efficiency 98.14%; 1.0 V points 48.5 (H) and 41.1 mV (L) | dropped: the first stage's crowbar at range H |
-| pair 8 : 10, leg 5/1.25, both stacks 8 um | 11.8 / 5.3 / 2.2 us | 1.0 V points 48.9 (H) and 42.4 mV (L) | kept |
+| pair 8 : 10, leg 5/1.25, both stacks 8 um | 11.8 / 5.3 / 2.2 us | 1.0 V points 48.9 (H) and 42.4 mV (L) | drawn, then changed below |
+| the same, drawn, with the gain PMOS at 1/0.5 as in every row above | 13.0 us at ss, 0 C on the whole IP | range H at tt, 218.8 uA: 0.75% reverse charge, a closure 25 to 50 us after the current's zero; 98.32%, 0.65 uA | dropped: the stronger gain PMOS raises range H's trip point |
+| the same with the gain PMOS back at 1/1 | 15.8 us at ss, 0 C on the whole IP | range H at the same drive: 0.01%, 98.37%, 0.60 uA | kept |
 
 Kept: the last, drawn. On the drawn channel the closure-time row reads 5.6 us at tt, 13.1 us at
 ss, 0 C and 2.2 us at ff, 70 C (whole IP, bias settled). The switch-on points at a 1.0 V output
