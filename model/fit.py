@@ -519,11 +519,14 @@ def noise(runner):
         folder, text = runner.run(name, "noise.cir", ("klara_bias", "klara_hscomp", "klara_lscomp"),
                                   {"rail": rail, "range_gain": STRAP_GAIN[strap]},
                                   {"half": rail / 2, "high_from": rail - 0.1, "high_to": rail + 0.1})
-        figures = printed_figures(text.split("== high", 1)[0])
+        figures = printed_figures(text)
         plausible(figure(figures, "body_ohm", name), 1e6, 1e9, f"{name} poly resistor body")
         switches_out = [NOISE_DEVICE.format(switch) for switch in NOISE_SWITCHES]
         for side in SIDES:
-            totals = noise_contributions(text, f"== {side}")
+            printed = folder / f"noise_{side}.txt"
+            if not printed.is_file():
+                raise FitError(f"{name} wrote no {printed.name}")
+            totals = noise_contributions(printed.read_text(errors="replace"), f"== {side}")
             check_contributions(totals, f"{name} {side}")
             spectra = read_table(folder / f"noise_{side}.data",
                                  ["onoise_spectrum", "inoise_spectrum"] + switches_out)

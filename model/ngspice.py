@@ -156,7 +156,7 @@ class Runner:
         """Runs one wrapper deck; returns its folder and the figures that it printed."""
         folder = self.directory / name
         folder.mkdir(parents=True, exist_ok=True)
-        for old in folder.glob("*.data"):
+        for old in [*folder.glob("*.data"), *folder.glob("*.txt")]:
             old.unlink()
         deck = folder / f"{name}.cir"
         listing = folder / f"{name}.log"

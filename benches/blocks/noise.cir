@@ -76,14 +76,16 @@ echo "sense_low = $&v(xlscomp.sense)"
 * so that the fit takes them out of the total.
 set wr_singlescale
 set wr_vecnames
+* The contributions go to files: on the listing, the next analysis's notes could land
+* inside a printed line.
 noise v(xhscomp.sense) vin_high dec 20 0.1 100meg 1
-echo "== high"
-print all
+echo "== high" > noise_high.txt
+print all >> noise_high.txt
 setplot previous
 wrdata noise_high.data onoise_spectrum inoise_spectrum onoise.m.xhscomp.xrange_sense.msky130_fd_pr__nfet_g5v0d10v5 onoise.m.xhscomp.xrange_replica.msky130_fd_pr__nfet_g5v0d10v5 onoise.m.xhscomp.xon_low_n.msky130_fd_pr__nfet_g5v0d10v5
 noise v(xlscomp.sense) vin_low dec 20 0.1 100meg 1
-echo "== low"
-print all
+echo "== low" > noise_low.txt
+print all >> noise_low.txt
 setplot previous
 wrdata noise_low.data onoise_spectrum inoise_spectrum onoise.m.xhscomp.xrange_sense.msky130_fd_pr__nfet_g5v0d10v5 onoise.m.xhscomp.xrange_replica.msky130_fd_pr__nfet_g5v0d10v5 onoise.m.xhscomp.xon_low_n.msky130_fd_pr__nfet_g5v0d10v5
 .endc
