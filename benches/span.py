@@ -15,8 +15,9 @@ POINTS = ("min", "mid", "max")
 ORDER = ("mid", "max", "min")
 
 # Peak less mean output of settled runs of the drawn channel, with the losses folded in:
-# range H's fitted at tt, range L's at its middle and top at the three corners.
-OVERSHOOT = {"H": (0.054, 0.019), "L": (0.080, 0.0167)}
+# range H's fitted at tt, range L's at its middle and top at tt and ss_cold with the range L
+# boost.
+OVERSHOOT = {"H": (0.054, 0.019), "L": (0.042, 0.009)}
 
 # The passive state's input swings from below ground to above the output, by these drops,
 # fitted to settled discharged runs at 0.85 V (tt) and 1.0 V (ss_cold) peaks.

@@ -172,8 +172,8 @@ class PassiveStep(unittest.TestCase):
 class GuessFromRuns(unittest.TestCase):
     def test_fit_alone(self):
         guess = span.Guess("L")
-        self.assertAlmostEqual(guess.output(1.4), 1.4 - 0.080 - 0.0167 * 1.4, delta=1e-12)
-        self.assertAlmostEqual(guess.ip(1.4), rectifier.first_guess_ip(1.4, (0.080, 0.0167)), delta=1e-15)
+        self.assertAlmostEqual(guess.output(1.4), 1.4 - 0.042 - 0.009 * 1.4, delta=1e-12)
+        self.assertAlmostEqual(guess.ip(1.4), rectifier.first_guess_ip(1.4, (0.042, 0.009)), delta=1e-15)
         high = span.Guess("H")
         self.assertAlmostEqual(high.output(5.0), 5.0 - 0.054 - 0.019 * 5.0, delta=1e-12)
 
