@@ -71,15 +71,27 @@ xgain_n on_n sense gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 * late near the electrode's peak. The boost is off with the input at ground, so the
 * idle drain is unchanged, and it switches on and off far from the switch-on point.
 * The pair is 8 : 10, which puts range L's static point at about +8 mV.
-xboost_replica gate_cg nbias boost_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2
+xboost_replica gate_cg nbias replica_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2
 + ad=4.8 as=4.8 pd=17.2 ps=17.2
-xboost_sense sense nbias boost_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
+xboost_sense sense nbias sense_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
 + ad=6 as=6 pd=21.2 ps=21.2
-xboost_leg on_sink nbias boost_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.25
+xboost_leg on_sink nbias leg_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.25
 + ad=3 as=3 pd=11.2 ps=11.2
-xboost_enable boost_tail in boost_select gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+
+* Each boost sink has its own switches. Sharing one source node, the switched-off sinks
+* joined gate_cg, sense and on_sink through their channels, which lifted the idle sense
+* node into the gain stage (118.5 nA of idle drain at ff, 70 C).
+xreplica_enable replica_tail in replica_select gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
-xboost_range boost_select range_low gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xreplica_range replica_select range_low gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+xsense_enable sense_tail in sense_select gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+xsense_range sense_select range_low gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+xleg_enable leg_tail in leg_select gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+xleg_range leg_select range_low gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * range inverter

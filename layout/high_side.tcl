@@ -623,14 +623,21 @@ proc draw_klara_hscomp {} {
     set bre [hs_mos_after $rng n 4 2 2 $yr 1.05]
     set bse [hs_mos_after $bre n 5 2 2 $yr 1.05]
     set blg [hs_mos_after $bse n 5 1.25 1 $yr 1.05]
-    set ben [hs_mos_after $blg n 1 0.5 1 $yr 2.0 {viagt 100}]
-    set bsl [hs_mos_after $ben n 1 0.5 1 $yr 2.0 {viagt 100}]
-    set inn [hs_mos_after $bsl n 1 1 1 $yr 1.05]
+    set switches {}
+    set last $blg
+    foreach tail {replica sense leg} {
+        set en [hs_mos_after $last n 1 0.5 1 $yr 2.0 {viagt 100}]
+        set sl [hs_mos_after $en n 1 0.5 1 $yr 2.0 {viagt 100}]
+        lappend switches $tail $en $sl
+        set last $sl
+    }
+    set inn [hs_mos_after $last n 1 1 1 $yr 1.05]
     set inp [hs_mos_after $inn p 1 1 1 $yr 2.5]
     set xe [expr {[lindex [dict get $inp edge] 2] + 4.5}]
 
     set top [expr {[lindex [dict get $osk edge] 3] + 0.9}]
-    hs_channel C $top 1.0 {boost_tail boost_select range_low in vctl on_sink on_low pull_bias range
+    hs_channel C $top 1.0 {replica_tail replica_select sense_tail sense_select leg_tail leg_select
+        range_low in vctl on_sink on_low pull_bias range
         sense nbias leg_sense leg_replica gnd gate_cg}
 
     # xconvert_sink: pull_bias | gnd, gate nbias
@@ -655,31 +662,32 @@ proc draw_klara_hscomp {} {
     hs_sd $rng 2 C leg_sense
     hs_gate_bar $rng top 0 1
     hs_gate $rng top [expr {[lindex [dict get $rng ring] 2] + 0.6}] C range
-    # xboost_replica, xboost_sense: boost_tail | drain | boost_tail, gates nbias;
+    # xboost_replica, xboost_sense: tail | drain | tail, gates nbias;
     # rings to gnd on their top side
-    foreach {d drain} [list $bre gate_cg $bse sense] {
-        hs_sd $d 0 C boost_tail
+    foreach {d drain tail} [list $bre gate_cg replica_tail $bse sense sense_tail] {
+        hs_sd $d 0 C $tail
         hs_sd $d 1 C $drain
-        hs_sd $d 2 C boost_tail
+        hs_sd $d 2 C $tail
         hs_gate_bar $d top 0 1
         hs_gate $d top [hs_fx $d 0] C nbias
         hs_ring $d top [expr {[hs_sx $d 2] + 0.6}] C gnd
     }
-    # xboost_leg: on_sink | boost_tail, gate nbias
+    # xboost_leg: on_sink | leg_tail, gate nbias
     hs_sd $blg 0 C on_sink
-    hs_sd $blg 1 C boost_tail
+    hs_sd $blg 1 C leg_tail
     hs_gate $blg top [hs_fx $blg 0] C nbias
     hs_ring $blg top [expr {[hs_sx $blg 1] + 0.6}] C gnd
-    # xboost_enable: boost_tail | boost_select, gate in
-    hs_sd $ben 0 C boost_tail
-    hs_sd $ben 1 C boost_select
-    hs_gate $ben top [expr {[lindex [dict get $ben ring] 0] - 0.6}] C in
-    hs_ring $ben top [expr {[hs_sx $ben 1] + 0.6}] C gnd
-    # xboost_range: boost_select | gnd, gate range_low
-    hs_tie $bsl 1
-    hs_sd $bsl 0 C boost_select
-    hs_sd $bsl 1 C gnd
-    hs_gate $bsl top [expr {[lindex [dict get $bsl ring] 2] + 0.6}] C range_low
+    # each boost sink's own enable (gate in) and range switch (gate range_low)
+    foreach {tail en sl} $switches {
+        hs_sd $en 0 C ${tail}_tail
+        hs_sd $en 1 C ${tail}_select
+        hs_gate $en top [expr {[lindex [dict get $en ring] 0] - 0.6}] C in
+        hs_ring $en top [expr {[hs_sx $en 1] + 0.6}] C gnd
+        hs_tie $sl 1
+        hs_sd $sl 0 C ${tail}_select
+        hs_sd $sl 1 C gnd
+        hs_gate $sl top [expr {[lindex [dict get $sl ring] 2] + 0.6}] C range_low
+    }
     # xrange_n: range_low | gnd, gate range
     hs_tie $inn 1
     hs_sd $inn 0 C range_low
