@@ -117,7 +117,7 @@ ngspice has no noise in transient, and the crossing rate depends on the band of 
 ## Idle drain
 
 With all inputs at 0 V and the output held at 4 V, at ff_hot, range H (`signoff sim` of
-`drain_parts`, schematic leaves):
+`drain_parts`, schematic leaves, on the circuit of this version):
 
 | Part | Drain |
 |---|---|
@@ -127,16 +127,17 @@ With all inputs at 0 V and the output held at 4 V, at ff_hot, range H (`signoff 
 | four low-side comparators | 45.9 nA |
 | four low-side buffers | 0.7 nA |
 | switch, well and junction leakage | 0.4 nA |
-| total | 87.3 nA |
 
-The drain row reads 87.7 nA on the extracted channel. With the output at 5 V the bench's supply
-reads 63.5 nA at tt, 48.4 nA at ss_cold and 93.3 nA at ff_hot, against 58.5, 44.6 and 85.3 nA
-at 4 V (`signoff sim` of `drain_parts` with `--at vdd=4.0,5.0`, schematic leaves).
+The range L boost is off with the inputs at ground, so the high-side comparators draw what they
+drew before it. With the output at 5 V the four low-side comparators draw 1.1 times their 4 V
+current at every corner (note "Low-side comparators at a 5 V output").
 
 ## Area
 
-One channel is drawn: 36,085 um2 (about 139 by 264 um), with the power PMOS at the top, the
-comparators and buffers in an n-well ring on out, and the low-side NMOS at the bottom.
+One channel is drawn: 45,268 um2 (klara_channel.area_um2 of `signoff run
+signoff/klara_channel.toml` on this version), with the power PMOS at the top, the comparators
+and buffers in an n-well ring on out, and the low-side NMOS at the bottom. The range L boost and
+the low-side shields added 11,329 um2 to the 33,939 um2 of the previous version.
 
 ![klara_channel layout](plots/klara_channel_layout.png)
 
