@@ -115,35 +115,35 @@ runs) drives both the model and the four-channel deck of the extracted channel w
 electrode current that gives the model a 4.0 V (range H) or 1.5 V (range L) peak. The goals are
 project bounds in signoff/klara.toml; those still missed stand in the open rows with their
 figures. The figures below are from the model bench at each corner on the extracted channel of
-commit 6e23b37, with the model of this section.
+this version (the range L boost), each a separate `signoff sim` run.
 
 | Figure | Goal | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| agreement_pp (row model_agreement) | at most 2 | 0.35 | 0.03 | 0.86 |
-| loss_ratio_pct, worse range | 80 to 120 | 111.2 | 101.8 | 127.5 (missed) |
-| output_error_pct, worse range | -0.5 to 0.5 | -0.49 | -0.09 | -1.09 (missed) |
-| reverse_error_pp, worse range | -0.5 to 0.5 | -0.24 | -0.06 | -0.42 |
-| closures_error, worse range and side | -3 to 3 | -2 | -2 | -3 |
-| ripple_pct, no output capacitor (stretch row) | at most 40 | 40.6 (missed) | 35.2 | 40.6 (missed) |
+| agreement_pp (row model_agreement) | at most 2 | 0.19 | 0.33 | 0.40 |
+| loss_ratio_pct, worse range | 80 to 120 | 93.2 | 87.9 | 84.0 |
+| output_error_pct, worse range | -0.5 to 0.5 | -0.36 | +0.54 (missed) | +0.52 (missed) |
+| reverse_error_pp, worse range | -0.5 to 0.5 | -0.01 | -0.01 | -0.02 |
+| closures_error, worse range and side | -3 to 3 | +3 | +3 | +6 (missed) |
+| ripple_pct, no output capacitor (stretch row) | at most 40 | 46.2 (missed) | 33.7 | 40.8 (missed) |
 
 | Range H, 4 V peak | tt model / extracted | ss_cold | ff_hot |
 |---|---|---|---|
-| efficiency | 98.30 / 98.35% | 98.53 / 98.55% | 98.01 / 97.94% |
-| mean output | 3.873 / 3.866 V | 3.870 / 3.867 V | 3.877 / 3.872 V |
-| reverse charge | 0.00 / 0.15% | 0.00 / 0.03% | 0.00 / 0.04% |
-| high-side and low-side closures | 9, 4 / 8, 6 | 7, 3 / 6, 5 | 11, 5 / 11, 8 |
+| efficiency | 98.19 / 98.07% | 98.41 / 98.47% | 97.89 / 97.49% |
+| mean output | 3.870 / 3.862 V | 3.865 / 3.873 V | 3.874 / 3.854 V |
+| reverse charge | 0.00 / 0.01% | 0.00 / 0.01% | 0.00 / 0.01% |
+| high-side and low-side closures | 10, 3 / 10, 5 | 8, 3 / 7, 4 | 12, 4 / 12, 7 |
 
 | Range L, 1.5 V peak | tt model / extracted | ss_cold | ff_hot |
 |---|---|---|---|
-| efficiency | 96.57 / 96.91% | 96.90 / 96.88% | 96.01 / 96.87% |
-| mean output | 1.407 / 1.414 V | 1.400 / 1.401 V | 1.414 / 1.430 V |
-| reverse charge | 0.00 / 0.24% | 0.00 / 0.06% | 0.00 / 0.42% |
-| high-side and low-side closures | 5, 3 / 5, 4 | 3, 2 / 3, 2 | 7, 5 / 8, 7 |
+| efficiency | 97.41 / 97.22% | 97.61 / 97.28% | 96.97 / 96.94% |
+| mean output | 1.454 / 1.459 V | 1.451 / 1.443 V | 1.457 / 1.457 V |
+| reverse charge | 0.00 / 0.01% | 0.00 / 0.01% | 0.00 / 0.02% |
+| high-side and low-side closures | 16, 3 / 13, 4 | 12, 2 / 9, 2 | 25, 5 / 19, 7 |
 
 | Fitted high-side on-time, range L, 1.4 V rail | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| begun at the current's zero, input at 0.24 mV/us | 17.3 us | 34.7 us | 7.1 us |
-| at 4 mV/us | 29.0 us | 64.9 us | 12.8 us |
+| begun at the current's zero, slow input | 3.7 us | 7.5 us | 1.7 us |
+| at 4 mV/us | 5.2 us | 10.2 us | 2.3 us |
 
 The fits cost 63 to 73 CPU s a corner and the two transistor runs 209 to 383 CPU s.
 
@@ -169,14 +169,12 @@ its figures:
    drives no closure outlasts the zero; swept from 60 to 120 uA in 2.5 uA steps, the model
    returns up to 0.05% (tt) and 0.40% (ss_cold) where one does.
 
-The model's reverse charge is still zero at the bench's drives, as the transistors' nearly is
-while their gates are closed (0.001 to 0.003% of the forward charge at all three corners). The transistors'
-figure is the steady current into the inputs, which the model does not have, and it moves with
-the drive: 1.12% at 79.62 uA and 0.24% at 79.80 uA at tt, so the reverse goal is met only as the
-drive happens to fall. The output error grew from versions 4 to 5 at tt and ff_hot: range L's
-last closure, now on the shorter on-time of a slow input, opens 9 to 14 us earlier, and the
-current that then flows until the zero is left on the input instead of reaching the output. At ff_hot the model's range L loses 0.9 points more
-than the transistors with one closure fewer on each side.
+With the charge figures taken from each time step's trapezoid (note "Reverse charge from the
+integration's ringing"), the transistors' reverse charge at the bench's drives is 0.01 to 0.02%,
+and the model's zero agrees within the goal. The "steady current into the inputs" that versions 4
+and 5 were measured against was that ringing. On the range L boost the model closes more often
+than the transistors at range L (three more closures a window at tt and ss_cold, six at ff_hot);
+no attempt at it has been made on the new control.
 
 ## Speed
 
