@@ -145,7 +145,7 @@ this version (the range L boost), each a separate `signoff sim` run.
 | begun at the current's zero, slow input | 3.7 us | 7.5 us | 1.7 us |
 | at 4 mV/us | 5.2 us | 10.2 us | 2.3 us |
 
-The fits cost 63 to 73 CPU s a corner and the two transistor runs 209 to 383 CPU s.
+The fits cost 63 to 73 CPU s a corner. The two transistor runs took 546 to 907 CPU s on this version, on a machine running about twice as many simulations as it has cores.
 
 Five versions of the comparator's timing were tried against these runs, each recorded here with
 its figures:
