@@ -28,64 +28,46 @@ active low-side diode in place of its inverter comparators.
 
 The channel is drawn (`layout/klara_channel.tcl`, below) and every four-channel bench runs its
 extraction with parallel fingers merged; the block benches (switch_on, drain, bias) run the
-leaves' schematics, with the drain bench on the extracted channel too. Every figure in this
-table comes from the whole CI run of `make test` on this version (report in
-`build/signoff/klara/report.json`). Range H is driven to a 4.0 V electrode peak and range L to
-1.5 V, with a 47 kOhm and 100 nF load; the span rows drive 2.5 and 5.0 V (range H) and 1.0 and
-2.5 V (range L) and give the worse end.
+leaves' schematics, with the drain and closure-time benches on the extracted channel too. Every
+figure in this table comes from the whole CI run of `make test` on this version (report in
+`build/signoff/klara/report.json`); the last column gives the previous version's CI run, before
+the range L boost. Range H is driven to a 4.0 V electrode peak and range L to 1.5 V, with a
+47 kOhm and 100 nF load; the span rows drive both ends and the middle of each span and give the
+worst of the three.
 
-| Row | Source | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| function_tt: vcr, range H | extracted | at least 0.95 | 0.973 | | |
-| function: share_pct, range L | extracted | at least 90% | 99.7% | 99.8% | 99.6% |
-| eff_h: efficiency, range H | extracted | at least 90% | 98.4% | 98.6% | 97.9% |
-| eff_l: efficiency, range L | extracted | at least 75% | 96.9% | 96.9% | 96.9% |
-| eff_h_stretch (stretch) | extracted | at least 95% | 98.4% | | |
-| iq_h: control current, range H | extracted | at most 4 uA | 0.57 uA | | |
-| reverse_h | extracted | at most 2% | 0.06% | 0.08% | 0.05% |
-| reverse_l | extracted | at most 2% | 0.46% | 0.21% | 0.65% |
-| reverse_h_span | extracted | at most 2% | 0.37% | 0.44% | 0.11% |
-| reverse_l_span | extracted | at most 2% | 0.08% | 0.09% | 0.28% |
-| drain: idle drain at 4 V, worse range | extracted | at most 100 nA | | | 89.4 nA |
-| hs_on_spread_h: mean -/+ 3 sigma, 30 samples | schematic | -40 to 40 mV | +27.5 mV | | |
-| hs_on_spread_l | schematic | -40 to 40 mV | +31.7 mV | | |
-| ls_on_spread_h | schematic | -40 to 40 mV | -32.6 mV | | |
-| ls_on_spread_l | schematic | -40 to 40 mV | -28.8 mV | | |
-| startup: cycles to 90%, range L | extracted | at most 20 | 5 | 12 | 4 |
-| bias_start: bias current at vfloor | schematic | at least 50% | 64.9% | 64.7% | 66.3% |
-| klara_channel eff_h (its own row) | extracted | at least 90% | 98.4% | | |
-| model_agreement: model against transistors, worse range | model, extracted | at most 2 points | 0.30 | 0.06 | 0.81 |
-| ripple_stretch: no output capacitor (stretch) | model | at most 40% | 41.3% | | |
+RESULTS_TABLE
 
-The spread rows give the end nearer its bound. The model rows and the model bench's goals (loss,
-output, reverse charge and closures against the transistors) are in "Loss and error model"
-(`doc/model.md`); three goals are still missed at range L and stand in `signoff/pending`. The
-datasheet (`doc/datasheet.md`) gives every row with its source, the floors, the minimum loads,
-the switch-on points at the operating slope and the curves. Range L's span has no steady state at exactly a
-1.0 V peak at tt and ss_cold: the same drive holds either the running state or the passive one, and
-the peak jumps between them. The bench then gives the lowest settled state above 1.0 V: at tt the
-running state at a 1.175 V peak (output 0.91 V), at ss_cold, where the control cannot run (R5),
-the passive state at a 1.034 V peak (output 0.40 V, reverse charge 0.006%). Open rows, the misses
-of the crossing and mismatch records and the parts not built yet are listed in `signoff/pending`.
-The records outside CI are "Crossings" (`make crossings`) and "Mismatch record" (`make mismatch`),
-and the design note "The channel before and after extraction" compares the two at tt; all are
-listed under Documents.
+(1) The previous version's reverse charge was taken sample by sample, which counted the
+trapezoidal method's step-to-step ringing of the input current (note "Reverse charge from the
+integration's ringing"); on the same circuit the charge per step reads 0.011% (range H) and
+0.007% (range L) at tt. Its span rows drove the two ends only.
+
+The spread rows give the end nearer its bound. Range L's closures now end within 20 us of the
+current's zero at every corner (closure_time_l, note "Range L's closure begun at the current's
+zero"), and every reverse-charge figure of the run is under 0.1%. The boost costs range H
+a little: its efficiency falls by 0.2 to 0.45 points and its control current rises, from the
+8 um stacks of the gate buffer that the closure time at ss_cold needs (note "Reverse charge at the
+ends of the span and under mismatch"). The model rows and the model bench's goals are in "Loss and
+error model" (`doc/model.md`); two goals are still missed and stand in `signoff/pending`. The
+datasheet (`doc/datasheet.md`) gives every row with its source. Open rows, the records not run to
+their end on this version and the misses of the records stand in `signoff/pending`. The records
+outside CI are "Crossings" (`make crossings`), "Mismatch record" (`make mismatch`) and "Peak
+sweep" (`make peaks`); all are listed under Documents.
 
 ### Idle drain by part
 
-From `signoff sim signoff/klara.toml drain_parts --corner ff_hot` (schematic leaves, range H,
-inputs at 0 V, output at 4 V), each part of the four channels on its own ammeter. The drain
-row above reads 89.4 nA on the extracted channel.
+From `signoff sim signoff/klara.toml drain_parts --corner ff_hot` on this version (schematic
+leaves, range H, inputs at 0 V, output at 4 V), each part of the four channels on its own
+ammeter. The drain row above is on the extracted channel.
 
 | Part | Drain |
 |---|---|
 | bias | 9.5 nA |
 | four high-side comparators | 29.3 nA |
 | four high-side buffers | 1.5 nA |
-| four low-side comparators | 47.6 nA |
+| four low-side comparators | 45.9 nA |
 | four low-side buffers | 0.7 nA |
 | switch, well and junction leakage | 0.4 nA |
-| total | 88.9 nA |
 
 ## Use
 
