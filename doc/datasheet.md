@@ -94,24 +94,25 @@ are estimates.
 | low side, range H | -24.5 mV | 2.72 mV | 9.0 | 1.1e-19 |
 | low side, range L | -21.4 mV | 2.47 mV | 8.7 | 2.1e-18 |
 
-At the operating slope the switch closes well past its static point, since the comparator and
-buffer take about 10 us to respond. The model bench fits the point on the extracted channel at
-0.2, 4 and 11 mV/us, at rails of 2.5 and 5.0 V (range H) and 1.4 and 2.5 V (range L), and prints
-it at 4.0 V and 11 mV/us for range H and at 1.5 V and 4 mV/us for range L, with the on-time of
-one closure. The delay is the distance past the static point over the slope. A high-side closure
-begun at the current's zero, on a slow input, is shorter: 12 / 17 / 8 us at range H and
-18 / 36 / 8 us at range L (tt / ss_cold / ff_hot, `_zero_on_time_us`).
+At the operating slope the switch closes past its static point, since the comparator and buffer
+take time to respond. The model bench fits the point on the extracted channel at 0.2, 4 and
+11 mV/us, at rails of 2.5 and 5.0 V (range H) and 1.4 and 2.5 V (range L), and prints it at 4.0 V
+and 11 mV/us for range H and at 1.5 V and 4 mV/us for range L, with the on-time of one closure
+(`signoff sim` of `model` at each corner on this version). The delay is the distance past the
+static point over the slope. A high-side closure begun at the current's zero, on a slow input,
+lasts 2.7 / 3.3 / 2.5 us at range H and 3.7 / 7.5 / 1.7 us at range L (tt / ss_cold / ff_hot,
+`_zero_on_time_us`); the closure-time row gives the same at a 1.2 V output on the whole IP.
 
 | Comparator | Slope | Point, tt / ss_cold / ff_hot | Delay, tt / ss_cold / ff_hot | On-time, tt / ss_cold / ff_hot |
 |---|---|---|---|---|
-| high side, range H | 11 mV/us | +134 / +141 / +126 mV | 9.9 / 10.5 / 9.2 us | 22 / 31 / 15 us |
-| high side, range L | 4 mV/us | +125 / +139 / +114 mV | 24 / 27 / 22 us | 28 / 61 / 13 us |
-| low side, range H | 11 mV/us | -148 / -155 / -137 mV | 10.7 / 11.2 / 9.9 us | 63 / 86 / 45 us |
-| low side, range L | 4 mV/us | -90 / -104 / -77 mV | 15 / 18 / 13 us | 83 / 162 / 36 us |
+| high side, range H | 11 mV/us | +137 / +143 / +129 mV | 10.1 / 10.6 / 9.4 us | 20 / 26 / 13 us |
+| high side, range L | 4 mV/us | +52 / +59 / +46 mV | 8.6 / 9.9 / 7.3 us | 5.2 / 10.2 / 2.3 us |
+| low side, range H | 11 mV/us | -156 / -165 / -144 mV | 11.1 / 11.8 / 10.2 us | 84 / 117 / 60 us |
+| low side, range L | 4 mV/us | -85 / -95 / -73 mV | 14.4 / 16.4 / 12.2 us | 101 / 210 / 42 us |
 
-The input-referred noise of each point from `.noise` is 14 to 24 uV rms at every corner, and on a
-0.2 mV/us edge the estimated chance of an extra closure is 0.03 to 0.06 for the high side and 0.21
-to 0.44 for the low side (model bench figures ending in `_extra_closure`). Both are estimates:
+The input-referred noise of each point from `.noise` is 9 to 35 uV rms at every corner, and on a
+0.2 mV/us edge the estimated chance of an extra closure is 0.03 to 0.11 for the high side and 0.08
+to 0.28 for the low side (model bench figures ending in `_extra_closure`). Both are estimates:
 ngspice has no noise in transient, and the crossing rate depends on the band of the `.noise` run.
 
 ## Idle drain
