@@ -146,6 +146,10 @@ the low-side shields added 11,329 um2 to the 33,939 um2 of the previous version.
 
 ## Curves
 
+The model records below (`make efficiency-peak`, `make load-sweep`, `make imbalance`,
+`make vibration`) were made on the previous version's model fit, before the range L boost, and
+were not run again on this version.
+
 Efficiency against peak, both ranges: the model at each corner (`make efficiency-peak`) with the
 extracted runs as points (range H at 4 V from the sign-off run, range L from the peak sweep). The
 model has no steady state at range L's 1.0 V end at ff_hot.
