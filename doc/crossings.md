@@ -20,8 +20,8 @@ What the rails show:
   range L boost speeds the closure's end, not the switch-on at a 1.0 V rail. A lower static
   point at range L reached 38.3 mV but left 4.2 sigma against a negative point at tt (note
   "Reverse charge at the ends of the span and under mismatch").
-- No high-side switch opens more than 10 mV below the output: the lowest off point is +1.5 mV
-  where the point is positive. Range H at ss_cold and 1.0 V now opens at +11.7 mV (-52.1 mV
+- No high-side switch opens more than 10 mV below the output: the lowest off point is -0.6 mV
+  (range L at 5.0 V, ff_cold). Range H at ss_cold and 1.0 V now opens at +11.7 mV (-52.1 mV
   before).
 - With the output at 5.0 V, outside range L's span, range L's high-side point falls to -5.4 to
   +3.5 mV (0.1 mV at ff_cold, -0.3 mV at ss_hot, -4.7 mV at tt, -5.4 mV at ff_hot). The boost
