@@ -8,11 +8,19 @@ log; only this text around them is written by hand.
 
 ## This version
 
-On this version only the rails part was run (`signoff sim benches/crossings.toml switch_on` with
-`--at vdd=1.0,5.0` and `--at vpk_l=1.0,5.0` at tt, ss_cold, ff_hot, ss_hot and ff_cold, schematic
-leaves, no mismatch); the block benches at the crossing corners (switch_on, drain, bias, startup
-and closure_time) were not run, for lack of time after the mismatch record. The previous version's
-record of them is kept below.
+Both parts ran on this version, as two runs of `signoff sim benches/crossings.toml`: the rails
+(`switch_on` with `--at vdd=1.0,5.0` and `--at vpk_l=1.0,5.0` at tt, ss_cold, ff_hot, ss_hot and
+ff_cold), and the block benches (switch_on, drain, bias, startup and closure_time at ss_hot,
+ff_cold, ss_cold_passives_low and ff_hot_passives_high), no mismatch. The switch-on and bias
+benches run the leaves' schematics; the drain, startup and closure-time benches run the merged
+extraction of the drawn channel with the bias's schematic. The block run took 84 CPU minutes,
+one run at a time beside the mismatch record and the peak sweep. The rails tables come first,
+then the blocks.
+
+What the blocks show: at every crossing corner the switch-on points lie between -27.5 and
++25.1 mV, the idle drain is at most 65.4 nA (ff_hot_passives_high, range H), the bias reaches
+60.8 to 68.3% of its current at vfloor, range L starts in 4 to 8 cycles, and the closure time is
+3.6 to 12.7 us, under the 20 us of its row. Every figure is inside its row's bound.
 
 What the rails show:
 - With the output at 1.0 V at ss_cold the high-side points are 40.9 mV (range H) and 41.9 mV
@@ -55,6 +63,50 @@ switch_on:
 | ff_cold vpk_l=1.0 | 19.946 | 22.547 | -24.403 | -21.512 | 20.494 | 23.567 | -0.35439 | -1.2334 |
 | ff_cold vpk_l=5.0 | 21.047 | 0.10213 | -24.416 | -24.915 | 17.161 | -0.59811 | -0.29213 | -0.69645 |
 
+switch_on, crossing corners:
+
+| Corner | hs_h_mv | hs_l_mv | ls_h_mv | ls_l_mv | hs_h_off_mv | hs_l_off_mv | ls_h_off_mv | ls_l_off_mv |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 25.079 | 17.13 | -27.217 | -20.684 | 25.97 | 17.287 | -1.6019 | -2.384 |
+| ff_cold | 20.312 | 13.03 | -24.483 | -19.647 | 20.334 | 14.361 | -0.35224 | -1.1643 |
+| ss_cold_passives_low | 19.912 | 15.278 | -24.381 | -20.072 | 20.827 | 15.892 | 0.24019 | -0.56648 |
+| ff_hot_passives_high | 22.835 | 15.627 | -27.512 | -20.717 | 25.216 | 15.816 | -2.339 | -2.9597 |
+
+drain:
+
+| Corner | drain_h_na | drain_l_na |
+|---|---|---|
+| ss_hot | 63.07 | 52.937 |
+| ff_cold | 60.475 | 50.716 |
+| ss_cold_passives_low | 60.819 | 50.153 |
+| ff_hot_passives_high | 65.412 | 56.168 |
+
+bias:
+
+| Corner | start_pct | static_na |
+|---|---|---|
+| ss_hot | 68.332 | 6.9526 |
+| ff_cold | 60.792 | 6.3739 |
+| ss_cold_passives_low | 64.247 | 6.3286 |
+| ff_hot_passives_high | 66.281 | 7.0304 |
+
+startup:
+
+| Corner | cycles_90 | final_v |
+|---|---|---|
+| ss_hot | 4 | 1.4428 |
+| ff_cold | 5 | 1.4454 |
+| ss_cold_passives_low | 8 | 1.4515 |
+| ff_hot_passives_high | 4 | 1.4607 |
+
+closure_time:
+
+| Corner | closure_us |
+|---|---|
+| ss_hot | 6.466 |
+| ff_cold | 6.882 |
+| ss_cold_passives_low | 12.72 |
+| ff_hot_passives_high | 3.597 |
 
 ## The previous version
 
