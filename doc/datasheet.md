@@ -42,14 +42,14 @@ a clamp outside KLARA must hold it down.
 | Parameter | Range H | Range L |
 |---|---|---|
 | electrode peak, span | 2.5 to 5.0 V | 1.0 to 2.5 V |
-| lowest peak that runs at its target, extracted | | 1.1 V at tt on this version; 1.3 V at ss_cold and 1.0 V at ff_hot on the previous version |
-| lowest peak that starts from 0 V within 20 cycles, extracted | | 1.1 V at tt on this version; 1.5 V at ss_cold and 1.1 V at ff_hot on the previous version |
+| lowest peak that runs at its target, extracted, tt / ss_cold / ff_hot | | 1.1 / 1.2 / 1.0 V |
+| lowest peak that starts from 0 V within 20 cycles, extracted, tt / ss_cold / ff_hot | | 1.1 / 1.3 / 1.0 V |
 | smallest load for out under 5.5 V, model, tt / ss_cold / ff_hot | 3.72 / 4.18 / 3.27 MOhm at the 4 V drive, 81.5 / 80.0 / 79.3 kOhm at the 5 V drive | none needed at the 1.5 V drive (2.0 V unloaded) |
 
-The floors come from `make peaks` (Peak sweep), which drives range L from 1.0 to 1.6 V in 0.1 V
-steps at each corner. On this version the sweep was stopped after the tt cases, since a range L
-cycle now costs 40 to 60 CPU s; the ss_cold and ff_hot floors are the previous version's, before
-the range L boost, and were not measured on this version. Below its
+The floors come from the peak sweep on this version (Peak sweep), which drives range L from 1.0
+to 1.6 V in 0.1 V steps at each corner; before the range L boost they were 1.2 / 1.3 / 1.0 V
+(running) and 1.2 / 1.5 / 1.1 V (start-up). At ss_cold the 1.3 V start now reaches 90% in
+19 cycles and the 1.4 V start in 15. Below its
 floor range L still settles, in a passive state or in a running state above the target peak. The
 smallest loads come from `make load-sweep` on the previous version's model fit, at the electrode
 current that gives each peak at 47 kOhm.
