@@ -213,12 +213,16 @@ the ends of each range's span. The findings and what covers them in this version
      - One span run took up to 22 CPU minutes and timed out under load.
      - major
      - The span trims start from closed-form guesses and never in the half-working state of range
-       L's floor; no run of the sign-off takes more than 10 CPU minutes.
-     - Now: the CI time in the README, from each run's log.
+       L's floor (span_l at tt 641 CPU s, from 1,110 to 1,323). Since the range L boost a range L
+       cycle costs up to 60 CPU s, and five runs still take more than 10 CPU minutes (startup at
+       every corner, 1,540 s at ff_hot; span_l at tt; the model at ff_hot).
+     - Now: the CI time in the README, from each run's log; the miss stands in
+       ``signoff/pending``.
    * - R27
      - At ss, 0 C a 1.3 or 1.4 V peak started from 0 V stayed at 0.65 to 0.79 V.
      - minor
-     - The faster range L control; the datasheet gives the measured floors.
+     - The faster range L control: the 1.3 and 1.4 V starts at ss, 0 C now reach 90% in 19 and
+       15 cycles; the datasheet gives the measured floors.
      - Recorded outside CI: ``make peaks``.
    * - R28
      - A static RANGE-selected bias boost breaks the drain row at range L.

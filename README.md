@@ -35,24 +35,62 @@ the range L boost. Range H is driven to a 4.0 V electrode peak and range L to 1.
 47 kOhm and 100 nF load; the span rows drive both ends and the middle of each span and give the
 worst of the three.
 
-RESULTS_TABLE
+| Row | Source | Limit | tt | ss_cold | ff_hot | Previous, tt / ss_cold / ff_hot |
+|---|---|---|---|---|---|---|
+| function_tt: vcr, range H | extracted | at least 0.95 | 0.973 | | | 0.973 |
+| function: share_pct, range L | extracted | at least 90% | 99.8% | 99.8% | 99.7% | 99.7 / 99.8 / 99.6% |
+| eff_h: efficiency, range H | extracted | at least 90% | 98.14% | 98.47% | 97.56% | 98.35 / 98.55 / 97.94% |
+| eff_l: efficiency, range L | extracted | at least 75% | 97.21% | 97.27% | 96.95% | 96.88 / 96.87 / 96.86% |
+| eff_h_stretch (stretch) | extracted | at least 95% | 98.14% | | | 98.35% |
+| iq_h: control current, range H | extracted | at most 4 uA | 0.74 uA | | | 0.57 uA |
+| reverse_h | extracted | at most 2% | 0.012% | 0.012% | 0.012% | 0.06 / 0.08 / 0.05% (1) |
+| reverse_l | extracted | at most 2% | 0.013% | 0.011% | 0.016% | 0.46 / 0.21 / 0.65% (1) |
+| reverse_h_span: worst of 2.5, 3.5 and 5.0 V | extracted | at most 2% | 0.013% | 0.059% | 0.016% | 0.37 / 0.44 / 0.11% (1) |
+| reverse_l_span: worst of 1.0, 1.4 and 2.5 V | extracted | at most 2% | 0.022% | 0.018% | 0.023% | 0.08 / 0.09 / 0.28% (1) |
+| drain: idle drain at 4 V, worse range | extracted | at most 100 nA | | | 87.8 nA | 89.4 nA |
+| hs_on_spread_h: mean -/+ 3 sigma, 30 samples | schematic | -40 to 40 mV | +27.4 mV | | | +27.5 mV |
+| hs_on_spread_l | schematic | -40 to 40 mV | +22.4 mV | | | +31.7 mV |
+| ls_on_spread_h | schematic | -40 to 40 mV | -31.9 mV | | | -32.6 mV |
+| ls_on_spread_l | schematic | -40 to 40 mV | -27.1 mV | | | -28.8 mV |
+| startup: cycles to 90%, range L | extracted | at most 20 | 5 | 8 | 4 | 5 / 12 / 4 |
+| bias_start: bias current at vfloor | schematic | at least 50% | 64.9% | 64.7% | 66.3% | 64.9 / 64.7 / 66.3% |
+| closure_time_l: project row, range L closure at a 1.2 V output | extracted | at most 20 us | 7.4 us | 16.6 us | 2.8 us | 31.1 / 62.4 / 10.6 us (2) |
+| klara_channel eff_h (its own row) | extracted | at least 90% | 98.14% | | | 98.35% |
+| model_agreement: model against transistors, worse range | model, extracted | at most 2 points | 0.19 | 0.33 | 0.40 | 0.30 / 0.06 / 0.81 |
+| ripple_stretch: no output capacitor (stretch) | model | at most 40% | 46.2% | | | 41.3% |
 
 (1) The previous version's reverse charge was taken sample by sample, which counted the
 trapezoidal method's step-to-step ringing of the input current (note "Reverse charge from the
 integration's ringing"); on the same circuit the charge per step reads 0.011% (range H) and
 0.007% (range L) at tt. Its span rows drove the two ends only.
 
+(2) The closure-time bench came with this version; the previous version's figures are from the
+same bench run on its extracted channel (note "Range L's closure begun at the current's zero").
+
 The spread rows give the end nearer its bound. Range L's closures now end within 20 us of the
 current's zero at every corner (closure_time_l, note "Range L's closure begun at the current's
 zero"), and every reverse-charge figure of the run is under 0.1%. The boost costs range H
-a little: its efficiency falls by 0.2 to 0.45 points and its control current rises, from the
-8 um stacks of the gate buffer that the closure time at ss_cold needs (note "Reverse charge at the
-ends of the span and under mismatch"). The model rows and the model bench's goals are in "Loss and
-error model" (`doc/model.md`); two goals are still missed and stand in `signoff/pending`. The
-datasheet (`doc/datasheet.md`) gives every row with its source. Open rows, the records not run to
-their end on this version and the misses of the records stand in `signoff/pending`. The records
-outside CI are "Crossings" (`make crossings`), "Mismatch record" (`make mismatch`) and "Peak
-sweep" (`make peaks`); all are listed under Documents.
+a little: its efficiency falls by 0.2 to 0.4 points and its control current rises from 0.57 to
+0.74 uA, from the 8 um stacks of the gate buffer that the closure time at ss_cold needs (note
+"Reverse charge at the ends of the span and under mismatch"). The model rows and the model
+bench's goals are in "Loss and error model" (`doc/model.md`); two goals are still missed and
+stand in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives every row with its source.
+
+The records outside CI ran on this version: "Peak sweep" (`make peaks`), "Mismatch record"
+(`make mismatch`) and "Crossings" (`make crossings`), all on the merged extraction of the drawn
+channel where they run the channel. Their worst figures:
+
+| Record | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| peak sweep, reverse charge of any running state, both spans | 0.023% | 0.018% | 0.024% |
+| peak sweep, range L floor running / from 0 V | 1.1 / 1.1 V | 1.2 / 1.3 V | 1.0 / 1.0 V |
+| mismatch, reverse charge of the worst of 8 samples, range H / range L | | 1.44 / 0.068% | 0.013 / 0.022% |
+| crossings, high-side switch-on point with the output at 1.0 V, range H / range L | 34.9 / 22.7 mV | 40.9 / 41.9 mV | 33.6 / 18.0 mV |
+
+The only case of the peak sweep over 1% is ss_cold at 1.0 V (1.77%), where the control does not
+run and the output had not settled. The high-side points at ss_cold with the output at 1.0 V
+miss the 40 mV of the spread rows and stand in `signoff/pending`; every other crossing figure is
+inside its row's bound, and no high-side switch opens more than 10 mV below the output.
 
 ### Idle drain by part
 
@@ -140,17 +178,30 @@ dummies, keeping Magic's capacitance; the merged netlist still matches the schem
 
 ## CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of this version, with an empty HOME)
-took 24.4 minutes of wall time on 8 cores. The two runs before it took 25.7 minutes (the same
-benches before a refactoring that changed no output) and 27.2 minutes (with the model goals not
-yet wired to rows), and every figure of the three was equal. In the 25.7-minute run the command
-benches' ngspice runs, summed from their logs over the three corners, took
-6,233 CPU seconds (104 CPU minutes): span_l, startup, span_h, efficiency_h and efficiency_l as
-before, and the model bench 949 s (its block fits 144 s, its two transistor runs at each
-corner 805 s). The deck benches (switch_on, drain, bias) take a few seconds a run and the
-drawn channel's configuration about 3 minutes, so the whole run comes to about 110 CPU minutes,
-inside the 150 of the plan; the last run's came to 5,924 CPU seconds. span_l tt remains the longest single run and so the wall time's
-floor. On 2 cores the same CPU time would come to about 55 minutes of wall time; that was not run.
+The last whole CI run (`bash .ci/run` on a clean clone of this version, with an empty HOME) took
+40.9 minutes of wall time and 186 CPU minutes on 8 cores, over the plan's 30 minutes and 150 CPU
+minutes; the previous version's took 24.4 minutes. The command benches' ngspice runs, summed from
+their logs, took 9,930 CPU seconds (166 CPU minutes), about 60% of it in range L benches. A
+range L cycle costs up to 60 CPU s since the range L boost, which makes up to 33 high-side
+closures a window (at most 8 in the previous version's peak sweep):
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup | 960 s | 618 s | 1,540 s |
+| span_l | 641 s | 405 s | 492 s |
+| span_h | 492 s | 394 s | 560 s |
+| model (transistor runs and block fits) | 529 s | 410 s | 678 s |
+| efficiency_l | 403 s | 270 s | 571 s |
+| efficiency_h | 302 s | 265 s | 395 s |
+
+Five runs take more than 10 CPU minutes: startup at all three corners, span_l at tt and the model
+at ff_hot. startup at ff_hot, at 25.7 minutes on one core, is the wall time's floor and lies
+near signoff's 30-minute limit for one run; it trims for 10 cycles and then runs all 22 start-up
+cycles although the output reaches 90% in the fourth. The miss stands in `signoff/pending`. The
+span trims no longer start in the half-working state of range L's floor (span_l at tt took
+1,110 to 1,323 CPU s before). The deck benches take a few seconds a run and the drawn channel's
+configuration about 5 minutes. On 2 cores the same CPU time would come to about 95 minutes of
+wall time; that was not run.
 
 ## Documents
 

@@ -56,45 +56,51 @@ current that gives each peak at 47 kOhm.
 
 ## Characteristics
 
+From the whole CI run of this version (`bash .ci/run` on a clean clone; `build/signoff/klara`).
+
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| efficiency, range H, 4 V peak | at least 90% | 98.35% | 98.55% | 97.94% | extracted |
-| efficiency, range L, 1.5 V peak | at least 75% | 96.88% | 96.87% | 96.86% | extracted |
+| efficiency, range H, 4 V peak | at least 90% | 98.14% | 98.47% | 97.56% | extracted |
+| efficiency, range L, 1.5 V peak | at least 75% | 97.21% | 97.27% | 96.95% | extracted |
 | output over peak (vcr), range H | at least 0.95, tt | 0.973 | | | extracted |
-| weakest channel's driven share, range L | at least 90% | 99.7% | 99.8% | 99.6% | extracted |
-| control current, range H, 4 V peak | at most 4 uA, tt | 0.57 uA | | | extracted |
-| reverse charge, range H, 4 V peak | at most 2% | 0.06% | 0.08% | 0.05% | extracted |
-| reverse charge, range L, 1.5 V peak | at most 2% | 0.46% | 0.21% | 0.65% | extracted |
-| reverse charge, range H span ends, worse | at most 2% | 0.37% | 0.44% | 0.11% | extracted |
-| reverse charge, range L span ends, worse | at most 2% | 0.08% | 0.09% | 0.28% | extracted |
-| idle drain, inputs at 0 V, out at 4 V | at most 100 nA, ff_hot | | | 89.4 nA | extracted |
-| high-side switch-on point, range H, mean -/+ 3 sigma | -40 to 40 mV | 14.5 to 27.5 mV | | | schematic |
-| high-side switch-on point, range L | -40 to 40 mV | 18.7 to 31.7 mV | | | schematic |
-| low-side switch-on point, range H | -40 to 40 mV | -32.6 to -16.3 mV | | | schematic |
-| low-side switch-on point, range L | -40 to 40 mV | -28.8 to -14.0 mV | | | schematic |
-| start-up to 90%, range L, 1.5 V peak | at most 20 cycles | 5 | 12 | 4 | extracted |
+| weakest channel's driven share, range L | at least 90% | 99.8% | 99.8% | 99.7% | extracted |
+| control current, range H, 4 V peak | at most 4 uA, tt | 0.74 uA | | | extracted |
+| reverse charge, range H, 4 V peak | at most 2% | 0.012% | 0.012% | 0.012% | extracted |
+| reverse charge, range L, 1.5 V peak | at most 2% | 0.013% | 0.011% | 0.016% | extracted |
+| reverse charge, range H span (2.5, 3.5, 5.0 V), worst | at most 2% | 0.013% | 0.059% | 0.016% | extracted |
+| reverse charge, range L span (1.0, 1.4, 2.5 V), worst | at most 2% | 0.022% | 0.018% | 0.023% | extracted |
+| idle drain, inputs at 0 V, out at 4 V | at most 100 nA, ff_hot | | | 87.8 nA | extracted |
+| high-side switch-on point, range H, mean -/+ 3 sigma | -40 to 40 mV | 15.7 to 27.4 mV | | | schematic |
+| high-side switch-on point, range L | -40 to 40 mV | 8.1 to 22.4 mV | | | schematic |
+| low-side switch-on point, range H | -40 to 40 mV | -31.9 to -18.4 mV | | | schematic |
+| low-side switch-on point, range L | -40 to 40 mV | -27.1 to -13.0 mV | | | schematic |
+| start-up to 90%, range L, 1.5 V peak | at most 20 cycles | 5 | 8 | 4 | extracted |
 | bias 1 ms after a ramp to vfloor | at least 50% | 64.9% | 64.7% | 66.3% | schematic |
-| model efficiency against transistors, worse range | at most 2 points | 0.30 | 0.06 | 0.81 | model and extracted |
-| ripple with no output capacitor, range H (stretch) | at most 40%, tt | 41.3% | | | model |
-| efficiency, range H, tt (stretch) | at least 95% | 98.35% | | | extracted |
+| range L closure after the current's zero, 1.2 V output (project row) | at most 20 us | 7.4 us | 16.6 us | 2.8 us | extracted |
+| model efficiency against transistors, worse range | at most 2 points | 0.19 | 0.33 | 0.40 | model and extracted |
+| ripple with no output capacitor, range H (stretch) | at most 40%, tt | 46.2% | | | model |
+| efficiency, range H, tt (stretch) | at least 95% | 98.14% | | | extracted |
 
-The stretch ripple row is missed by 1.3 points. The range L span row cannot hold a steady state
-at exactly 1.0 V at tt and ss_cold, so it gives the lowest settled state above it (1.175 V at tt,
-running, and 1.034 V at ss_cold, passive).
+The stretch ripple row is missed by 6.2 points. At its 1.0 V end the range L span row finds no
+steady state at exactly 1.0 V at tt and gives the lowest settled state above it (1.040 V,
+running); at ss_cold the 1.0 V point settles in the passive state (output 0.36 V), where the
+control does not run (R5).
 
 ## Switch-on points
 
 The 30 mismatch samples of `switch_on` (schematic, tt, 0.2 mV/us ramp) give each point's mean and
 sigma. Taking the point as Gaussian, the chance that a comparator switches on with the wrong sign
 is the normal tail beyond the mean over sigma. Thirty samples fix sigma to about 13%, so these
-are estimates.
+are estimates. The figures are from the CI run of this version. Range L's high-side point sits
+10 mV lower than before the boost (+25.2 mV), since the boost pair's 8 : 10 is on near the switch-on
+point; its wrong-sign chance is still about 1e-10.
 
 | Comparator | Mean | Sigma | Mean over sigma | Wrong-sign chance |
 |---|---|---|---|---|
-| high side, range H | +21.0 mV | 2.17 mV | 9.7 | 1.6e-22 |
-| high side, range L | +25.2 mV | 2.17 mV | 11.6 | 1.4e-31 |
-| low side, range H | -24.5 mV | 2.72 mV | 9.0 | 1.1e-19 |
-| low side, range L | -21.4 mV | 2.47 mV | 8.7 | 2.1e-18 |
+| high side, range H | +21.5 mV | 1.95 mV | 11.0 | 1.5e-28 |
+| high side, range L | +15.2 mV | 2.39 mV | 6.4 | 9.8e-11 |
+| low side, range H | -25.1 mV | 2.24 mV | 11.2 | 1.5e-29 |
+| low side, range L | -20.1 mV | 2.35 mV | 8.5 | 6.2e-18 |
 
 At the operating slope the switch closes past its static point, since the comparator and buffer
 take time to respond. The model bench fits the point on the extracted channel at 0.2, 4 and

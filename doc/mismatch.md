@@ -22,9 +22,9 @@ at least 97.1% of the mean forward charge. Range L, which missed in the previous
 within 20 us of the current's zero (note "Range L's closure begun at the current's zero"), and
 each window holds 9 to 11 closures at ss_cold and 21 to 26 at ff_hot. Range H at ss_cold stays
 under the limit but not under the 1% aim: samples 6 and 7 read 1.44 and 1.24% (the previous
-version's record read up to 1.09% there, counted sample by sample). Range H's control was not
-changed by the boost, which is off at range H; this spread is listed among the open points of the
-design note on reverse charge at the ends of the span and under mismatch.
+version's record read up to 1.09% there, counted sample by sample). The boost is off at range H;
+of range H's control only the gate buffer's stacks changed (20 to 8 um). The spread is noted at
+the end of the design note on reverse charge at the ends of the span and under mismatch.
 
 | Bench | Corner | Sample | eff_pct | reverse_pct | share_pct | hs_toggles | ls_toggles |
 |---|---|---|---|---|---|---|---|

@@ -46,7 +46,8 @@ ss, 0 C last 60 to 100 us; to stay under 2% a closure begun at the peak must end
 - Leg 5/10, opening path 0.42/8 um: 2 of 8, at most 4.18%.
 
 None holds every sample; the closure's length at a 1.4 V rail, not the leg or the opening path
-alone, sets the reverse charge. The miss is listed in the pending list with its figure.
+alone, sets the reverse charge. The miss was listed in the pending list until the closure-time
+change below.
 
 ## Range L's closure time
 
@@ -72,6 +73,13 @@ on the four-channel bench at fixed drives (tt 79.3 uA, the others 80.2 uA) for r
 | the same, drawn, with the gain PMOS at 1/0.5 as in every row above | 13.0 us at ss, 0 C on the whole IP | range H at tt, 218.8 uA: 0.75% reverse charge, a closure 25 to 50 us after the current's zero; 98.32%, 0.65 uA | dropped: the stronger gain PMOS raises range H's trip point |
 | the same with the gain PMOS back at 1/1 | 15.8 us at ss, 0 C on the whole IP | range H at the same drive: 0.01%, 98.37%, 0.60 uA | kept |
 
-Kept: the last, drawn. On the drawn channel the closure-time row reads 5.6 us at tt, 13.1 us at
-ss, 0 C and 2.2 us at ff, 70 C (whole IP, bias settled). The switch-on points at a 1.0 V output
-stay past 40 mV at ss, 0 C, as before; the crossing record gives the drawn figures.
+Kept: the last, drawn. In the CI run of this version the closure-time row reads 7.4 us at tt,
+16.6 us at ss, 0 C and 2.8 us at ff, 70 C on the drawn channel, and 3.6 to 12.7 us at the
+crossing corners. The switch-on points at a 1.0 V output stay past 40 mV at ss, 0 C, as before;
+the crossing record gives the drawn figures.
+
+On the drawn channel the reverse-charge records that missed now hold: the mismatch record's
+range L samples read at most 0.068% (4.52% before) and the peak sweep's running states at most
+0.024% on both spans (8.7% at 1.4 V, ss, 0 C before). Range H at ss, 0 C still reads up to 1.44%
+in one mismatch sample, under the limit but over the 1% aim. The boost is off at range H; of
+range H's control only the gate buffer's stacks changed (20 to 8 um).
