@@ -44,14 +44,14 @@ a clamp outside KLARA must hold it down.
 | electrode peak, span | 2.5 to 5.0 V | 1.0 to 2.5 V |
 | lowest peak that runs at its target, extracted, tt / ss_cold / ff_hot | | 1.1 / 1.2 / 1.0 V |
 | lowest peak that starts from 0 V within 20 cycles, extracted, tt / ss_cold / ff_hot | | 1.1 / 1.3 / 1.0 V |
-| smallest load for out under 5.5 V, model, tt / ss_cold / ff_hot | 3.72 / 4.18 / 3.27 MOhm at the 4 V drive, 81.5 / 80.0 / 79.3 kOhm at the 5 V drive | none needed at the 1.5 V drive (2.0 V unloaded) |
+| smallest load for out under 5.5 V, model, tt / ss_cold / ff_hot | 4.11 / 3.94 / 7.46 MOhm at the 4 V drive, 80.8 / 81.6 / 81.2 kOhm at the 5 V drive | none needed at the 1.5 V drive (2.1 V unloaded) |
 
 The floors come from the peak sweep on this version (Peak sweep), which drives range L from 1.0
 to 1.6 V in 0.1 V steps at each corner; before the range L boost they were 1.2 / 1.3 / 1.0 V
 (running) and 1.2 / 1.5 / 1.1 V (start-up). At ss_cold the 1.3 V start now reaches 90% in
 19 cycles and the 1.4 V start in 15. Below its
 floor range L still settles, in a passive state or in a running state above the target peak. The
-smallest loads come from `make load-sweep` on the previous version's model fit, at the electrode
+smallest loads come from `make load-sweep` on this version's model fit, at the electrode
 current that gives each peak at 47 kOhm.
 
 ## Characteristics
@@ -153,18 +153,19 @@ the low-side shields added 11,329 um2 to the 33,939 um2 of the previous version.
 ## Curves
 
 The model records below (`make efficiency-peak`, `make load-sweep`, `make imbalance`,
-`make vibration`) were made on the previous version's model fit, before the range L boost, and
-were not run again on this version.
+`make vibration`) were run on this version's model fit, with the range L boost; `make datasheet`
+drew the plots from them and from the CI run's start-up at ss_cold.
 
 Efficiency against peak, both ranges: the model at each corner (`make efficiency-peak`) with the
-extracted runs as points (range H at 4 V from the sign-off run, range L from the peak sweep). The
-model has no steady state at range L's 1.0 V end at ff_hot.
+extracted runs as points (range H at 4 V from the sign-off run, both spans' running states at
+their target from the peak sweep). The model's range L curve at ss_cold falls to 44% at 1.0 V,
+where the transistors do not run.
 
 ![efficiency against peak](plots/efficiency_peak.png)
 
 Output and efficiency against load from 10 kOhm to 10 MOhm at the drives that give 1.5 V
 (range L), 4 V and 5 V (range H) peaks at 47 kOhm (`make load-sweep`, model). Unloaded, the
-output reaches 2.0 V at the 1.5 V drive, 5.5 V at the 4 V drive and 6.9 V at the 5 V drive.
+output reaches 2.1 V at the 1.5 V drive, 5.5 V at the 4 V drive and 6.9 V at the 5 V drive (tt).
 The model holds the idle current at its 4.0 V value above 4 V, so it reads the light-load
 output a little high.
 
@@ -172,21 +173,21 @@ output a little high.
 
 Ripple and efficiency against electrode imbalance, electrodes 2 and 4 weaker than 1 and 3, at
 range H's 4 V drive (`make imbalance`, model, tt). With the 100 nF output capacitor the ripple
-grows from 3.2% to 6.3% of the peak output at 30% imbalance. With none it is 34 to 43%, and the
-efficiency falls to 74 to 79%, because the output collapses between the electrodes' conduction
+grows from 3.2% to 6.3% of the peak output at 30% imbalance. With none it is 45 to 47%, and the
+efficiency falls to 71 to 76%, because the output collapses between the electrodes' conduction
 and the open switches conduct only once an input passes the output by a threshold.
 
 ![ripple against imbalance](plots/imbalance.png)
 
 Start-up from a discharged output, range L, 1.5 V peak, ss_cold (`signoff sim` of `startup`,
-extracted): 90% of the final 1.395 V in 12 cycles.
+extracted, CI run of this version): 90% of the final 1.438 V in 8 cycles.
 
 ![start-up](plots/startup.png)
 
 Five seconds of seeded vibration (`make vibration`, model, tt, seed 1): the range H drive of the
 4 V peak, with its amplitude wandering by 30% rms (0.36 to 2.06 of the mean) and its frequency by
-3% rms (587 to 672 Hz), from a discharged output. The output harvests 1,476 uJ of the 1,502 uJ
-drawn, 98.3%. At the strongest stretches the output passes 6 V, over its absolute maximum, so a
+3% rms (587 to 672 Hz), from a discharged output. The output harvests 1,465 uJ of the 1,492 uJ
+drawn, 98.1%. At the strongest stretches the output reaches 6.2 V, over its absolute maximum, so a
 real node needs a load or clamp that holds it under 5.5 V.
 
 ![vibration](plots/vibration.png)
