@@ -70,7 +70,7 @@ same bench run on its extracted channel (note "Range L's closure begun at the cu
 The spread rows give the end nearer its bound. Range L's closures now end within 20 us of the
 current's zero at every corner (closure_time_l, note "Range L's closure begun at the current's
 zero"), and every reverse-charge figure of the run is under 0.1%. The boost costs range H
-a little: its efficiency falls by 0.2 to 0.4 points and its control current rises from 0.57 to
+a little: its efficiency falls by 0.1 to 0.4 points and its control current rises from 0.57 to
 0.74 uA, from the 8 um stacks of the gate buffer that the closure time at ss_cold needs (note
 "Reverse charge at the ends of the span and under mismatch"). The model rows and the model
 bench's goals are in "Loss and error model" (`doc/model.md`); two goals are still missed and
