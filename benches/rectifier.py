@@ -144,14 +144,62 @@ def electrode_start(ip, v_out):
 
 GUARDS = ("<", ">")
 
+# A run that ends once a cycle's mean output reaches a level judges each cycle in ngspice
+# against the level raised by this fraction, since ngspice's mean and its window edges, which
+# it substitutes to six digits, differ a little from measure's: it may stop a cycle late,
+# never early.
+UNTIL_MARGIN = 1e-3
 
-def deck_text(setup, ip, strap, v_start, cycles, vectors, data_name, electrodes=False, guard=None):
+# ngspice stops at the first point past its stop time, which it reads to six digits
+UNTIL_PAST_END = 2 * MAX_STEP
+
+
+def until_lines(level, cycles):
+    """Control lines that end a run at the end of the first cycle whose mean v(out) reaches level.
+
+    No cycle before the one in which v(out) first passes the level can reach it, so the run goes
+    on from that crossing a cycle at a time until a cycle's mean does, or to its last cycle.
+    At a pause ngspice may print a convergence message that an earlier, recovered time step
+    left behind; the run resumes from the pause all the same.
+    """
+    stop = cycles * measure.PERIOD
+    return [f"stop when v(out) > {level:.9g}",
+            "run",
+            f"if vecmax(time) < {stop - measure.EDGE_TOLERANCE:.12g}",
+            f"let cycle = floor(vecmax(time) / {measure.PERIOD:.12g}) + 1",
+            f"while cycle <= {cycles}",
+            f"let cycle_end = cycle * {measure.PERIOD:.12g}",
+            f"let cycle_start = cycle_end - {measure.PERIOD:.12g}",
+            f"let stop_time = cycle_end + {UNTIL_PAST_END:g}",
+            "delete all",
+            "stop when time > $&stop_time",
+            "resume",
+            "meas tran cycle_mean avg v(out) from=$&cycle_start to=$&cycle_end",
+            f"if cycle_mean >= {level * (1 + UNTIL_MARGIN):.9g}",
+            "break",
+            "end",
+            "let cycle = cycle + 1",
+            "end",
+            "end"]
+
+
+def deck_text(setup, ip, strap, v_start, cycles, vectors, data_name, electrodes=False, guard=None,
+              until=None):
     """A run's deck. electrodes starts the electrodes as in a running state at v_start;
-    guard (comparison, level) ends the run where v(out) crosses the level."""
+    guard (comparison, level) ends the run where v(out) crosses the level; until ends it at
+    the end of the first cycle whose mean v(out) reaches that level."""
     if strap not in STRAPS:
         raise BenchError(f"range must be H or L, not {strap!r}")
     if guard is not None and (len(guard) != 2 or guard[0] not in GUARDS or not guard[1] > 0):
         raise BenchError(f"bad guard {guard!r}")
+    if until is not None:
+        if guard is not None:
+            raise BenchError("a run takes a guard or an until level, not both")
+        if isinstance(until, bool) or not isinstance(until, (int, float)) or not until > 0 \
+                or not math.isfinite(until):
+            raise BenchError(f"bad until level {until!r}")
+        if "v(out)" not in vectors:
+            raise BenchError("a run with an until level must save v(out)")
     stop = cycles * measure.PERIOD
     lines = [f"KLARA four-channel run, range {strap}, ip {ip:.6g} A, {cycles} cycles",
              f".include {setup.header}",
@@ -171,8 +219,8 @@ def deck_text(setup, ip, strap, v_start, cycles, vectors, data_name, electrodes=
               "save " + " ".join(vectors)]
     if guard is not None:
         lines.append(f"stop when v(out) {guard[0]} {guard[1]:.6g}")
-    lines += ["run",
-              "set wr_singlescale",
+    lines += until_lines(until, cycles) if until is not None else ["run"]
+    lines += ["set wr_singlescale",
               "set wr_vecnames",
               f"wrdata {data_name} " + " ".join(vectors),
               "quit",
@@ -218,12 +266,13 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(setup, name, ip, strap, v_start, cycles, vectors, electrodes=False, guard=None):
-    """A run's named vectors. A guarded run may end early, where v(out) crossed its guard."""
+def simulate(setup, name, ip, strap, v_start, cycles, vectors, electrodes=False, guard=None, until=None):
+    """A run's named vectors. A guarded run may end early, where v(out) crossed its guard, and
+    a run with an until level at the end of the first cycle whose mean output reaches it."""
     data_name = f"{name}.data"
     deck = setup.directory / f"{name}.cir"
     listing = setup.directory / f"{name}.log"
-    deck.write_text(deck_text(setup, ip, strap, v_start, cycles, vectors, data_name, electrodes, guard))
+    deck.write_text(deck_text(setup, ip, strap, v_start, cycles, vectors, data_name, electrodes, guard, until))
     (setup.directory / data_name).unlink(missing_ok=True)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -243,7 +292,7 @@ def simulate(setup, name, ip, strap, v_start, cycles, vectors, electrodes=False,
             if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
                 raise BenchError(f"ngspice failed on {name}: {line.strip()}")
         waves = read_waves(setup.directory / data_name, vectors, cycles * measure.PERIOD,
-                           short=guard is not None)
+                           short=guard is not None or until is not None)
     finally:
         simulated = cycles if waves is None else min(cycles, waves["time"][-1] / measure.PERIOD)
         setup.runs.append((name, simulated, cpu))
@@ -254,6 +303,14 @@ def simulate(setup, name, ip, strap, v_start, cycles, vectors, electrodes=False,
 def ended_early(waves, cycles):
     """True when a guarded run stopped before its last cycle ended."""
     return waves["time"][-1] < cycles * measure.PERIOD - measure.EDGE_TOLERANCE
+
+
+def complete_cycles(waves):
+    """Whole cycles that a run covers from time 0."""
+    time = waves["time"]
+    if len(time) < 2 or not time[0] <= measure.EDGE_TOLERANCE:
+        raise BenchError("a run's time does not start at 0")
+    return int(math.floor((time[-1] + measure.EDGE_TOLERANCE) / measure.PERIOD))
 
 
 def cost_summary(setup):

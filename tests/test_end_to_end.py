@@ -7,8 +7,11 @@ import tempfile
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 from synthetic import ROOT
 
+import measure  # noqa: E402
 import rectifier  # noqa: E402
 
 PASSIVE = ROOT / "tests" / "cases" / "passive_klara.spice"
@@ -115,6 +118,29 @@ class PassiveRectifier(unittest.TestCase):
         self.assertAlmostEqual(waves["v(out)"][-1], 2.975, delta=0.01)
         self.assertEqual(len(setup.runs), 1)
         self.assertLess(setup.runs[0][1], 1)
+
+    def test_run_ends_at_the_first_cycle_reaching_its_level(self):
+        # the stand-in charges 100 nF from 0 V through its diodes; a whole run gives the answers
+        base = Path(self.folder.name)
+        setup = rectifier.Setup(base / "header.spice", base / "leaves.spice", base / "run", (PASSIVE,), "tt")
+        full = rectifier.simulate(setup, "full", 82e-6, "L", 0.0, 6, ["v(out)"])
+        windows = measure.cycle_windows(0, 6)
+        means = measure.cycle_means(full["time"], full["v(out)"], windows)
+        second = (full["time"] >= windows[1][0]) & (full["time"] <= windows[1][1])
+        highest = float(np.max(full["v(out)"][second]))
+        # v(out) passes this level in the second cycle, whose mean reaches it only in the third
+        level = 0.5 * (means[1] + min(means[2], highest))
+        self.assertLess(means[1], level)
+        self.assertLess(level, highest)
+        self.assertGreater(means[2], level)
+        for until, cycles in ((0.5 * (means[0] + means[1]), 2), (level, 3), (1.1 * means[-1], 6)):
+            waves = rectifier.simulate(setup, "until", 82e-6, "L", 0.0, 6, ["v(out)"], until=until)
+            self.assertEqual(rectifier.complete_cycles(waves), cycles)
+            self.assertLess(waves["time"][-1], cycles * measure.PERIOD + 3 * rectifier.MAX_STEP)
+            early = measure.cycle_means(waves["time"], waves["v(out)"], measure.cycle_windows(0, cycles))
+            for value, expected in zip(early, means):
+                self.assertAlmostEqual(value, expected, delta=1e-5)
+        self.assertEqual(rectifier.ended_early(waves, 6), False)
 
     def test_missing_variable_fails_quietly_on_stdout(self):
         environment = dict(self.environment)

@@ -151,10 +151,60 @@ class Deck(unittest.TestCase):
         rising = rectifier.deck_text(self.setup, 60e-6, "L", 0.0, 26, VECTORS, "x.data", guard=(">", 0.45))
         self.assertIn("stop when v(out) > 0.45", rising.splitlines())
 
+    def test_until_a_cycle_reaches_its_level(self):
+        text = rectifier.deck_text(self.setup, 60e-6, "L", 0.0, 40, ["v(out)"], "startup.data", until=0.99)
+        lines = text.splitlines()
+        first = lines.index("stop when v(out) > 0.99")
+        self.assertEqual(lines[first + 1], "run")
+        self.assertEqual(lines.count("run"), 1)
+        self.assertIn("while cycle <= 40", lines)
+        self.assertIn("stop when time > $&stop_time", lines)
+        self.assertIn("resume", lines)
+        self.assertIn("meas tran cycle_mean avg v(out) from=$&cycle_start to=$&cycle_end", lines)
+        # judged 0.1% above the level, so that ngspice stops a cycle late, never early
+        self.assertIn("if cycle_mean >= 0.99099", lines)
+        check = next(line for line in lines if line.startswith("if vecmax(time) < ")).split()[-1]
+        self.assertAlmostEqual(float(check), 40 / 615.0, delta=1e-8)
+        self.assertLess(float(check), 40 / 615.0)
+        self.assertLess(lines.index("resume"), lines.index("wrdata startup.data v(out)"))
+        # every block ends before the data are written
+        control = lines[first:lines.index("wrdata startup.data v(out)")]
+        opened = sum(1 for line in control if line.split()[0] in ("if", "while"))
+        self.assertEqual(opened, control.count("end"))
+
+    def test_bad_until(self):
+        for until in (0.0, -1.0, float("nan"), float("inf"), True, "1.0"):
+            with self.assertRaises(rectifier.BenchError):
+                rectifier.deck_text(self.setup, 60e-6, "L", 0.0, 40, ["v(out)"], "x.data", until=until)
+        with self.assertRaises(rectifier.BenchError):
+            rectifier.deck_text(self.setup, 60e-6, "L", 0.0, 40, ["v(out)"], "x.data", guard=(">", 0.5),
+                                until=0.9)
+        with self.assertRaises(rectifier.BenchError):
+            rectifier.deck_text(self.setup, 60e-6, "L", 0.0, 40, ["v(in1)"], "x.data", until=0.9)
+
     def test_bad_guard(self):
         for guard in (("=", 1.0), ("<", 0.0), ("<",), ("<", -1.0)):
             with self.assertRaises(rectifier.BenchError):
                 rectifier.deck_text(self.setup, 85e-6, "L", 1.0, 3, VECTORS, "x.data", guard=guard)
+
+
+class CompleteCycles(unittest.TestCase):
+    def cycles(self, last):
+        return rectifier.complete_cycles({"time": np.array([0.0, 0.5 * last, last])})
+
+    def test_whole_cycles(self):
+        period = measure.PERIOD
+        self.assertEqual(self.cycles(3 * period + 1.3e-6), 3)
+        self.assertEqual(self.cycles(3 * period - 1e-9), 3)
+        self.assertEqual(self.cycles(2.99 * period), 2)
+        self.assertEqual(self.cycles(6.0 * period), 6)
+        self.assertEqual(self.cycles(0.5 * period), 0)
+
+    def test_not_from_zero(self):
+        with self.assertRaises(rectifier.BenchError):
+            rectifier.complete_cycles({"time": np.array([1e-3, 2e-3, 9e-3])})
+        with self.assertRaises(rectifier.BenchError):
+            rectifier.complete_cycles({"time": np.array([0.0])})
 
 
 class ElectrodeStart(unittest.TestCase):
