@@ -57,8 +57,10 @@ run does not exist yet and stands in ``signoff/pending``.
      - major
      - None within g5v0d10v5 devices gated from ground; the datasheet gives the measured floor
        of range L for running and for start-up at each corner.
-     - Now, outside CI: ``make peaks`` (Peak sweep of range L) gives the running and start-up
-       floors at each corner, and the datasheet lists them.
+     - Now: ``low_end`` (at_target, share_pct and cycles_90 of range L at 1.0, 1.1 and 1.2 V at
+       every corner); its rows fail at tt and ss_cold and stand in ``signoff/pending``. Outside
+       CI: ``make peaks`` (Peak sweep of range L) gives the running and start-up floors at each
+       corner, and the datasheet lists them.
    * - R6
      - A light load lets the output rise past the gate rating (5.5 V at 490 kOhm at the 4 V
        drive).

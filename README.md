@@ -92,6 +92,34 @@ run and the output had not settled. The high-side points at ss_cold with the out
 miss the 40 mV of the spread rows and stand in `signoff/pending`; every other crossing figure is
 inside its row's bound, and no high-side switch opens more than 10 mV below the output.
 
+### Low end of range L
+
+The low_end rows judge range L at peaks of 1.0, 1.1 and 1.2 V (their `at` key), one run of
+`benches/peaks.py --hot --no-stand-in --start-cycles 40` at each corner and peak serving all
+three. The trim starts hot, as the span bench's does, and only a settled run within 1% of the
+target counts (at_target); no state above the target stands in. share_pct is that run's, and
+cycles_90 the first cycle whose mean reaches 90% of that run's output in a start from 0 V at the
+same drive, a run that ends at that cycle or after 40. Where no running state sits at the target,
+share_pct is not printed and cycles_90 reads 41. From `signoff sim signoff/klara.toml low_end`
+at each corner on this version, outside the whole CI run above; the CPU time is the case's
+ngspice runs:
+
+| Corner | Peak | at_target | share_pct | cycles_90 | CPU |
+|---|---|---|---|---|---|
+| tt | 1.0 V | 0 (running peaks from 1.040 V) | not measured | 41 | 178 s |
+| tt | 1.1 V | 1 | 99.89% | 16 | 156 s |
+| tt | 1.2 V | 1 | 99.78% | 7 | 152 s |
+| ss_cold | 1.0 V | 0 (running peaks from 1.145 V) | not measured | 41 | 120 s |
+| ss_cold | 1.1 V | 0 (running peaks from 1.143 V) | not measured | 41 | 157 s |
+| ss_cold | 1.2 V | 1 | 99.62% | 41 (0.42 V after 40 cycles) | 226 s |
+| ff_hot | 1.0 V | 1 | 99.82% | 6 | 163 s |
+| ff_hot | 1.1 V | 1 | 99.74% | 5 | 298 s |
+| ff_hot | 1.2 V | 1 | 99.82% | 4 | 200 s |
+
+The rows fail at tt and ss_cold and stand in `signoff/pending`. At ss_cold and 1.2 V range L
+runs from a charged output but not from 0 V, where the output stays under 0.43 V for 40 cycles
+against 1.13 V running; its running state there returns 0.64% reverse charge.
+
 ### Idle drain by part
 
 From `signoff sim signoff/klara.toml drain_parts --corner ff_hot` on this version (schematic
@@ -200,7 +228,8 @@ near signoff's 30-minute limit for one run; it trims for 10 cycles and then runs
 cycles although the output reaches 90% in the fourth. The miss stands in `signoff/pending`. The
 span trims no longer start in the half-working state of range L's floor (span_l at tt took
 1,110 to 1,323 CPU s before). The deck benches take a few seconds a run and the drawn channel's
-configuration about 5 minutes. On 2 cores the same CPU time would come to about 95 minutes of
+configuration about 5 minutes. The low_end bench came after that run; its nine cases took
+1,650 CPU s of ngspice, each under 300 s. On 2 cores the same CPU time would come to about 95 minutes of
 wall time; that was not run.
 
 ## Documents
