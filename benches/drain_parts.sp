@@ -17,8 +17,9 @@ xlscomp in rail_lscomp pbias 0 on_ls klara_lscomp
 xlsbuf on_ls gate_ls rail_lsbuf 0 klara_lsbuf
 xpswitch in out gate well klara_pswitch
 xwellsel in out well klara_wellsel
-xgatehold in out gate 0 klara_gatehold
+xgatehold in out gate nbias 0 klara_gatehold
 xnswitch in gate_ls 0 klara_nswitch
+xlowhold in out gate_ls 0 klara_lowhold
 
 * the other three channels' comparators load the bias lines
 xhscomp2 0 rail_hscomp range nbias 0 on_n2 out klara_hscomp

@@ -82,7 +82,7 @@ START_FULL_WINDOW = (28e-3, 30e-3)
 
 CHANNEL = ("klara_channel", "klara_bias")
 LEAVES = ("klara_bias", "klara_pswitch", "klara_wellsel", "klara_hscomp", "klara_hsbuf",
-          "klara_gatehold", "klara_nswitch", "klara_lscomp", "klara_lsbuf")
+          "klara_gatehold", "klara_nswitch", "klara_lowhold", "klara_lscomp", "klara_lsbuf")
 
 
 # reductions

@@ -23,8 +23,9 @@ xpswitch in out gate well klara_pswitch
 xwellsel in out well klara_wellsel
 xhscomp in rail_hscomp range nbias 0 on_n gate klara_hscomp
 xhsbuf on_n gate rail_hsbuf 0 klara_hsbuf
-xgatehold in out gate 0 klara_gatehold
+xgatehold in out gate nbias 0 klara_gatehold
 xnswitch in gate_ls 0 klara_nswitch
+xlowhold in out gate_ls 0 klara_lowhold
 xlscomp in rail_lscomp pbias 0 on_ls klara_lscomp
 xlsbuf on_ls gate_ls rail_lsbuf 0 klara_lsbuf
 
