@@ -13,8 +13,12 @@ cwire_p pbias 0 200f
 * comparator mirrors: 48 unit sinks and 24 unit sources
 vload_n vctl load_n 0
 xload_n load_n nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 m=48 ad=3 as=3 pd=11.2 ps=11.2
+* the start-up holds' detect sinks, four 5/20 units that carry no current once the bias runs
+xload_detect 0 nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 m=4 ad=3 as=3 pd=11.2 ps=11.2
 vload_p load_p 0 0
 xload_p load_p pbias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 m=24 ad=24 as=24 pd=81.2 ps=81.2
+* the high-side buffers' switch-on boosts, 32 unit sources that carry no current at rest
+xload_boost vctl pbias vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 m=32 ad=24 as=24 pd=81.2 ps=81.2
 
 * measured unit sink and unit source
 vsink vctl sink 0

@@ -12,7 +12,7 @@ rrange range out 100k
 
 xbias rail_bias nbias pbias 0 klara_bias
 xhscomp in rail_hscomp range nbias 0 on_n gate klara_hscomp
-xhsbuf on_n gate rail_hsbuf 0 klara_hsbuf
+xhsbuf on_n gate rail_hsbuf pbias 0 klara_hsbuf
 xlscomp in rail_lscomp pbias 0 on_ls klara_lscomp
 xlsbuf on_ls gate_ls rail_lsbuf 0 klara_lsbuf
 xpswitch in out gate well klara_pswitch

@@ -26,7 +26,7 @@ rsource_l ramp_l in_l 10k
 * channels are tied to fixed nets so that they do not short the ramp
 xbias_h vctl_h nbias_h pbias_h 0 klara_bias
 xhscomp_h in_h vctl_h range_h nbias_h 0 on_n_h gate_h klara_hscomp
-xhsbuf_h on_n_h gate_h vctl_h 0 klara_hsbuf
+xhsbuf_h on_n_h gate_h vctl_h pbias_h 0 klara_hsbuf
 xpswitch_h out_h out_h gate_h out_h klara_pswitch
 cwire_gate_h gate_h 0 40f
 xlscomp_h in_h vctl_h pbias_h 0 on_ls_h klara_lscomp
@@ -37,7 +37,7 @@ cwire_gate_ls_h gate_ls_h 0 15f
 * range L
 xbias_l vctl_l nbias_l pbias_l 0 klara_bias
 xhscomp_l in_l vctl_l range_l nbias_l 0 on_n_l gate_l klara_hscomp
-xhsbuf_l on_n_l gate_l vctl_l 0 klara_hsbuf
+xhsbuf_l on_n_l gate_l vctl_l pbias_l 0 klara_hsbuf
 xpswitch_l out_l out_l gate_l out_l klara_pswitch
 cwire_gate_l gate_l 0 40f
 xlscomp_l in_l vctl_l pbias_l 0 on_ls_l klara_lscomp

@@ -6,7 +6,7 @@
 xpswitch in out gate well klara_pswitch
 xwellsel in out well klara_wellsel
 xhscomp in vctl range nbias gnd on_n gate klara_hscomp
-xhsbuf on_n gate vctl gnd klara_hsbuf
+xhsbuf on_n gate vctl pbias gnd klara_hsbuf
 xgatehold in out gate nbias gnd klara_gatehold
 
 * low side

@@ -22,7 +22,7 @@ xbias vctl nbias pbias 0 klara_bias
 xpswitch in out gate well klara_pswitch
 xwellsel in out well klara_wellsel
 xhscomp in rail_hscomp range nbias 0 on_n gate klara_hscomp
-xhsbuf on_n gate rail_hsbuf 0 klara_hsbuf
+xhsbuf on_n gate rail_hsbuf pbias 0 klara_hsbuf
 xgatehold in out gate nbias 0 klara_gatehold
 xnswitch in gate_ls 0 klara_nswitch
 xlowhold in out gate_ls 0 klara_lowhold

@@ -13,7 +13,7 @@ rsource ramp in 10k
 * to fixed nets so that they do not short the ramp
 xbias vctl nbias pbias 0 klara_bias
 xhscomp in vctl range nbias 0 on_n gate klara_hscomp
-xhsbuf on_n gate vctl 0 klara_hsbuf
+xhsbuf on_n gate vctl pbias 0 klara_hsbuf
 xpswitch out out gate out klara_pswitch
 cwire_gate gate 0 40f
 xlscomp in vctl pbias 0 on_ls klara_lscomp
