@@ -96,11 +96,12 @@ proc klara_orient_rect {orient r} {
 # device cell's contacts (the cell is written to the current directory):
 # dict sd {source/drain strips, left to right} gate {gate pads}
 # tap {the guard ring's tap contacts, each under li only}
+# res {a poly resistor's end contacts, under li and metal1}
 proc klara_device_pads {dev} {
-    lassign [klara_cell_pads [dict get $dev cell]] sd gate tap
+    lassign [klara_cell_pads [dict get $dev cell]] sd gate tap res
     lassign [dict get $dev origin] ox oy
     set out {}
-    foreach key {sd gate tap} {
+    foreach key {sd gate tap res} {
         set rects {}
         foreach r [set $key] {
             lassign [klara_orient_rect [dict get $dev orient] $r] a b c d
@@ -127,10 +128,15 @@ proc klara_cell_pads {cell} {
     set sd {}
     set gate {}
     set tap {}
+    set res {}
     foreach line [split $text "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {[string match *subdiffcont $layer] && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
             lappend tap [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            continue
+        }
+        if {$layer eq "xpolycontact" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend res [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
             continue
         }
         if {$layer ne "viali" || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} { continue }
@@ -145,8 +151,8 @@ proc klara_cell_pads {cell} {
                                [expr {($c + 12) * 0.005}] [expr {($d + 6) * 0.005}]]
         }
     }
-    dict set klara_pads_read $cell [list $sd $gate $tap]
-    return [list $sd $gate $tap]
+    dict set klara_pads_read $cell [list $sd $gate $tap $res]
+    return [list $sd $gate $tap $res]
 }
 
 # metal and cut layers of a via stack, bottom up

@@ -15,7 +15,7 @@ if {![info exists chan_rows]} {
         {klara_hscomp}
         {klara_hsbuf klara_lsbuf}
         {klara_lscomp}
-        {klara_nswitch}
+        {klara_lowhold klara_nswitch}
     }
     set chan_ring_rows {1 2 3}
 }

@@ -1,6 +1,7 @@
-# KLARA power devices (Magic, sky130A).
+# KLARA power devices and their start-up holds (Magic, sky130A).
 
-source [file join [file dirname [file normalize [info script]]] common.tcl]
+set power_dir [file dirname [file normalize [info script]]]
+source [file join $power_dir common.tcl]
 
 # via1 down a source/drain strip (metal1 pad rect), metal2 over it;
 # the metal2 runs from y0 to y1 (the strip's via span is always covered)
@@ -205,8 +206,9 @@ proc power_gate_via {pad side} {
     return [list $xc $yc]
 }
 
-# sense PMOS (n-well on in) inside a p+ ring to gnd, then the weak sense
-# NMOS and the clamp; gnd and hold run below the row, out above it
+# sense PMOS (n-well on in) inside a p+ ring to gnd, the weak sense NMOS and
+# the clamp, then the bias-off clamp, the 5/20 detect sink and the MIM; gnd,
+# hold and gate run below the row, out and nbias above it
 proc draw_klara_gatehold {} {
     load klara_gatehold
     set ygnd 1.0
@@ -226,14 +228,28 @@ proc draw_klara_gatehold {} {
     set cl [klara_device nfet_g5v0d10v5 {w 2 l 0.5 nf 1 guard 1 topc 0 botc 1} \
         [expr {$nx1 + 0.6}] $y0]
     lassign [dict get $cl bbox] cx0 cy0 cx1 cy1
+    set cb [klara_device nfet_g5v0d10v5 {w 4 l 0.5 nf 1 guard 1 topc 1 botc 0} \
+        [expr {$cx1 + 0.6}] $y0]
+    lassign [dict get $cb bbox] bx0 by0 bx1 by1
+    set dn [klara_device nfet_g5v0d10v5 {w 5 l 20 nf 1 guard 1 topc 1 botc 0} \
+        [expr {$bx1 + 0.6}] $y0]
+    lassign [dict get $dn bbox] dx0 dy0 dx1 dy1
+    # metal3 keeps 1.2 um from a MIM's bottom plate, so the MIM stands well
+    # inside the cell, clear of the channel's columns
+    set cap [klara_device cap_mim_m3_1 {w 10 l 10} [expr {$dx1 + 1.0}] $y0]
+    lassign [dict get $cap bbox] mx0 my0 mx1 my1
     set psp [klara_device_pads $sp]
     set psn [klara_device_pads $sn]
     set pcl [klara_device_pads $cl]
-    set w [expr {$cx1 + 2.2}]
-    set ytop [expr {max($ry1, $cy1, $ny1) + 1.2}]
-    set h [expr {$ytop + 1.0}]
+    set pcb [klara_device_pads $cb]
+    set pdn [klara_device_pads $dn]
+    set w [expr {$mx1 + 2.5}]
+    set ytop [expr {max($ry1, $cy1, $ny1, $by1, $dy1) + 1.2}]
+    set ynbias [expr {$my1 + 1.0}]
+    # nbias's pin nearer the right edge than the top
+    set h [expr {max($ytop, $ynbias) + 1.5}]
 
-    # gnd: clamp and sense NMOS sources, guard rings, drops to the gnd track
+    # gnd: sources of both clamp pairs, guard rings, drops to the gnd track
     lassign [power_mid [lindex [dict get $psn sd] 1]] sx sy
     lassign [power_mid [lindex [dict get $pcl sd] 0]] cx cy
     set xm [expr {($nx1 + $cx0) / 2.0}]
@@ -242,6 +258,15 @@ proc draw_klara_gatehold {} {
     klara_paint m1 [expr {$xm - 0.15}] [expr {$ygnd - 0.3}] [expr {$xm + 0.15}] [expr {max($sy, $cy) + 0.15}]
     klara_tap_tie [klara_tap_side $psn right]
     klara_tap_tie [klara_tap_side $pcl left]
+    klara_via $xm $ygnd m1 m2 0.6 0.6
+    lassign [power_mid [lindex [dict get $pcb sd] 1]] sx sy
+    lassign [power_mid [lindex [dict get $pdn sd] 0]] cx cy
+    set xm [expr {($bx1 + $dx0) / 2.0}]
+    klara_paint m1 $sx [expr {$sy - 0.15}] $xm [expr {$sy + 0.15}]
+    klara_paint m1 $xm [expr {$cy - 0.15}] $cx [expr {$cy + 0.15}]
+    klara_paint m1 [expr {$xm - 0.15}] [expr {$ygnd - 0.3}] [expr {$xm + 0.15}] [expr {max($sy, $cy) + 0.15}]
+    klara_tap_tie [klara_tap_side $pcb right]
+    klara_tap_tie [klara_tap_side $pdn left]
     klara_via $xm $ygnd m1 m2 0.6 0.6
     set xr [expr {$rx0 + 1.5}]
     klara_paint m1 [expr {$xr - 0.25}] [expr {$ygnd - 0.3}] [expr {$xr + 0.25}] [expr {$y0 + 0.5}]
@@ -257,6 +282,7 @@ proc draw_klara_gatehold {} {
     klara_paint m1 $xt [expr {$sy - 0.2}] [lindex $s 2] [expr {$sy + 0.2}]
     klara_via $xt $sy m1 m2 0.6 0.6
     klara_wire m2 $xt $sy 1.0 $sy 0.6
+    set yin $sy
 
     # hold: sense drains and the clamp's gate, on the hold track
     set pts {}
@@ -269,7 +295,33 @@ proc draw_klara_gatehold {} {
     }
     klara_wire m2 [lindex $pts 0 0] $yhold [lindex $pts 2 0] $yhold 0.4
 
-    # out: both sense gates, on the out track
+    # gate: both clamps' drains, down between them and along the hold track's
+    # level to the right edge
+    lassign [power_sd_via [lindex [dict get $pcl sd] 1]] gx gy
+    lassign [power_sd_via [lindex [dict get $pcb sd] 0]] bx by
+    set xg [expr {($cx1 + $bx0) / 2.0}]
+    klara_wire m2 $gx $gy $bx $gy 0.4
+    klara_wire m2 $bx $gy $bx $by 0.4
+    klara_wire m2 $xg $gy $xg $yhold 0.4
+    klara_wire m2 $xg $yhold [expr {$w - 1.0}] $yhold 0.4
+    set ygate [expr {$yhold + 0.8}]
+    klara_wire m2 [expr {$w - 1.0}] $yhold [expr {$w - 1.0}] $ygate 0.4
+
+    # detect: the bias-off clamp's gate and the sink's drain on metal3 to the
+    # MIM's bottom plate
+    lassign [power_gate_via [lindex [dict get $pcb gate] 0] up] x y
+    klara_via $x $y m2 m3 0.6 0.6
+    klara_wire m3 $x $y $mx0 $y 0.6
+    lassign [power_sd_via [lindex [dict get $pdn sd] 1]] x y
+    klara_via $x $y m2 m3 0.6 0.6
+    klara_wire m3 $x $y $mx0 $y 0.6
+
+    # nbias: the sink's gate, above the MIM to the right edge
+    lassign [power_gate_via [lindex [dict get $pdn gate] 0] up] x y
+    klara_wire m2 $x $y $x $ynbias 0.4
+    klara_wire m2 $x $ynbias [expr {$w - 1.0}] $ynbias 0.4
+
+    # out: both sense gates on the out track, the MIM's top plate on metal4
     set pts {}
     lappend pts [power_gate_via [lindex [dict get $psp gate] 0] up]
     lappend pts [power_gate_via [lindex [dict get $psn gate] 0] up]
@@ -278,15 +330,17 @@ proc draw_klara_gatehold {} {
         klara_wire m2 $x $y $x $ytop 0.4
     }
     klara_wire m2 [lindex $pts 0 0] $ytop [lindex $pts 1 0] $ytop 0.4
-
-    # gate: the clamp's drain, out to the right edge
-    lassign [power_sd_via [lindex [dict get $pcl sd] 1]] gx gy
-    klara_wire m2 $gx $gy $w $gy 0.4
+    set xo [lindex $pts 0 0]
+    klara_wire m2 $xo $ytop $xo [expr {$h - 1.0}] 0.4
+    set x [lindex $pts 1 0]
+    klara_via $x $ytop m2 m4 0.6 0.6
+    klara_wire m4 $x $ytop [expr {($mx0 + $mx1) / 2.0}] $ytop 0.6
 
     set ports [dict create]
-    dict set ports in [klara_pin in m2 1.0 $sy]
-    dict set ports out [klara_pin out m2 [lindex $pts 0 0] [expr {$h - 1.0}]]
-    dict set ports gate [klara_pin gate m2 [expr {$w - 1.0}] $gy]
+    dict set ports in [klara_pin in m2 1.0 $yin]
+    dict set ports out [klara_pin out m2 $xo [expr {$h - 1.0}]]
+    dict set ports gate [klara_pin gate m2 [expr {$w - 1.0}] $ygate]
+    dict set ports nbias [klara_pin nbias m2 [expr {$w - 1.0}] $ynbias]
     dict set ports gnd [klara_pin gnd m2 [expr {$w - 1.0}] $ygnd]
     return [dict create bbox [list 0 0 [klara_snap $w] [klara_snap $h]] ports $ports]
 }
@@ -339,4 +393,149 @@ proc draw_klara_nswitch {} {
     dict set ports gate_ls [klara_pin gate_ls m2 1.0 $yg]
     dict set ports gnd [klara_pin gnd m2 [expr {$w - 1.0}] 1.0]
     return [dict create bbox [list 0 0 [klara_snap $w] [klara_snap $ytop]] ports $ports]
+}
+
+# segments of a cell's res_xhigh_po_0p35 in its schematic: {count length};
+# each is drawn as one straight segment of that length, all of one length
+proc power_res_segments {cell} {
+    global power_dir
+    set f [open [file join $power_dir .. cells $cell.spice]]
+    set text [read $f]
+    close $f
+    set lengths {}
+    foreach line [split $text "\n"] {
+        if {![regexp -nocase {^\s*x\S+\s.*\ssky130_fd_pr__res_xhigh_po_0p35\s} "$line "]} continue
+        if {![regexp {\sl=\{0\.0592\+\(([0-9.]+)-0\.0592\)\*xpo_tc\}} $line -> l]} {
+            error "power_res_segments: $cell: no drawn length in '$line'"
+        }
+        lappend lengths $l
+    }
+    if {[llength $lengths] == 0} { error "power_res_segments: $cell has no res_xhigh_po_0p35" }
+    if {[llength [lsort -unique -real $lengths]] != 1} {
+        error "power_res_segments: $cell has segments of lengths [lsort -unique -real $lengths]"
+    }
+    return [list [llength $lengths] [lindex $lengths 0]]
+}
+
+# store MIM at the bottom left, the diode clip and the charge PMOS (n-well on
+# out) above it, the level resistor as a serpentine of equal segments on the
+# right; store runs up the gap between them, gnd along the bottom, in and out
+# leave at the top and gate_ls at the right
+proc draw_klara_lowhold {} {
+    load klara_lowhold
+    lassign [power_res_segments klara_lowhold] nseg lseg
+    # an odd count ends the serpentine at its far side
+    if {$nseg % 2 == 0} { error "draw_klara_lowhold: $nseg segments end on one side" }
+    set ygnd 1.0
+    set y0 2.5
+
+    # MIM, its bottom plate's metal4 strap on the left
+    set cap [klara_device cap_mim_m3_1 {w 16 l 16} 1.5 $y0 sideways]
+    lassign [dict get $cap bbox] mx0 my0 mx1 my1
+    # store column: metal3 of other nets keeps 1.2 um from the bottom plate
+    set xs [expr {$mx1 + 1.8}]
+
+    # resistor, segments along x
+    set res [klara_device res_xhigh_po_0p35 [list w 0.35 l $lseg nx $nseg guard 1] \
+        [expr {$xs + 1.0}] [expr {$ygnd + 1.0}] 90]
+    lassign [dict get $res bbox] rx0 ry0 rx1 ry1
+    set pres [klara_device_pads $res]
+    set w [expr {$rx1 + 2.0}]
+    set h [expr {$ry1 + 1.0}]
+
+    # charge PMOS under the top edge, clip above the MIM
+    set xin 1.0
+    set pm [klara_device pfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 1 topc 1 botc 0} \
+        [expr {$xin + 1.2}] [expr {$h - 6.2}]]
+    set cl [klara_device nfet_g5v0d10v5 {w 4 l 0.5 nf 1 guard 1 topc 1 botc 0} \
+        [expr {$mx0 + 4.0}] [expr {$my1 + 1.2}]]
+    set ppm [klara_device_pads $pm]
+    set pcl [klara_device_pads $cl]
+
+    # resistor ends: left and right contacts, bottom up
+    set xmid [expr {($rx0 + $rx1) / 2.0}]
+    set left {}
+    set right {}
+    foreach r [dict get $pres res] {
+        if {([lindex $r 0] + [lindex $r 2]) / 2.0 < $xmid} { lappend left $r } else { lappend right $r }
+    }
+    set left [lsort -real -index 1 $left]
+    set right [lsort -real -index 1 $right]
+    if {[llength $left] != $nseg || [llength $right] != $nseg} {
+        error "draw_klara_lowhold: [llength $left] and [llength $right] resistor ends for $nseg segments"
+    }
+    # serpentine from the top left: segment pairs joined on metal1, the right
+    # side first
+    for {set j 0} {$j < $nseg - 1} {incr j} {
+        set k [expr {$nseg - 1 - $j}]
+        set side [expr {$j % 2 == 0 ? $right : $left}]
+        lassign [lindex $side $k] a0 b0 a1 b1
+        lassign [lindex $side [expr {$k - 1}]] c0 d0 c1 d1
+        klara_paint m1 [expr {min($a0, $c0)}] $d0 [expr {max($a1, $c1)}] $b1
+    }
+
+    # gnd: the bottom plate down to the gnd track, the resistor's ring, the
+    # clip's source and ring onto the bottom plate
+    set xg [expr {($mx0 + $mx1) / 2.0}]
+    klara_wire m3 $xg $ygnd $xg [expr {$my0 + 0.3}] 0.6
+    klara_via $xg $ygnd m2 m3 0.6 0.6
+    set t [klara_tap_side $pres bottom]
+    klara_tap_tie $t
+    set xt [expr {[lindex $t 0] + 0.5}]
+    klara_paint m1 [expr {$xt - 0.15}] $ygnd [expr {$xt + 0.15}] [lindex $t 3]
+    klara_via $xt $ygnd m1 m2 0.6 0.6
+    klara_wire m2 $xg $ygnd $xt $ygnd 0.6
+    set t [klara_tap_side $pcl left]
+    klara_tap_tie $t
+    lassign [power_mid $t] tx ty
+    lassign [power_mid [lindex [dict get $pcl sd] 0]] sx sy
+    klara_paint m1 $tx [expr {$sy - 0.15}] $sx [expr {$sy + 0.15}]
+    klara_via $tx $ty m1 m3 0.6 0.6
+    klara_wire m3 $tx $ty $tx [expr {$my1 - 0.3}] 0.6
+
+    # store: the MIM's top plate on metal4, the clip (gate on its drain), the
+    # PMOS's drain and the serpentine's top left end, on the store column
+    set yc [expr {($my0 + $my1) / 2.0}]
+    klara_wire m4 $xg $yc $xs $yc 0.6
+    klara_via $xs $yc m2 m4 0.6 0.6
+    set d [lindex [dict get $pcl sd] 1]
+    set g [lindex [dict get $pcl gate] 0]
+    klara_paint m1 [expr {[lindex $g 2] - 0.12}] [lindex $d 3] [lindex $d 2] [lindex $g 3]
+    lassign [power_sd_via $d] x y
+    klara_wire m2 $x $y $xs $y 0.4
+    lassign [power_sd_via [lindex [dict get $ppm sd] 1]] x y
+    klara_wire m2 $x $y $xs $y 0.4
+    lassign [lindex $left end] a0 b0 a1 b1
+    set ys [expr {($b0 + $b1) / 2.0}]
+    klara_paint m1 [expr {$xs - 0.3}] $b0 $a1 $b1
+    klara_via $xs $ys m1 m2 0.6 0.6
+    klara_wire m2 $xs $yc $xs $ys 0.4
+
+    # out: the PMOS's gate and n-well ring, up to the top edge
+    set t [klara_tap_side $ppm top]
+    klara_tap_tie $t
+    set g [lindex [dict get $ppm gate] 0]
+    lassign [power_mid $g] xo -
+    klara_paint m1 [expr {$xo - 0.23}] [lindex $g 1] [expr {$xo + 0.23}] [lindex $t 3]
+    set yt [lindex [power_mid $t] 1]
+    klara_via $xo $yt m1 m2 0.6 0.6
+    klara_wire m2 $xo $yt $xo [expr {$h - 1.0}] 0.4
+
+    # in: the PMOS's source, left and up to the top edge
+    lassign [power_sd_via [lindex [dict get $ppm sd] 0]] x y
+    klara_wire m2 $x $y $xin $y 0.4
+    klara_wire m2 $xin $y $xin [expr {$h - 1.0}] 0.4
+
+    # gate_ls: the serpentine's bottom right end to the right edge
+    lassign [lindex $right 0] a0 b0 a1 b1
+    set yl [expr {($b0 + $b1) / 2.0}]
+    klara_paint m1 $a0 $b0 [expr {$w - 0.7}] $b1
+    klara_via [expr {$w - 1.0}] $yl m1 m2 0.6 0.6
+
+    set ports [dict create]
+    dict set ports in [klara_pin in m2 $xin [expr {$h - 1.0}]]
+    dict set ports out [klara_pin out m2 $xo [expr {$h - 1.0}]]
+    dict set ports gate_ls [klara_pin gate_ls m2 [expr {$w - 1.0}] $yl]
+    dict set ports gnd [klara_pin gnd m2 $xg $ygnd]
+    return [dict create bbox [list 0 0 [klara_snap $w] [klara_snap $h]] ports $ports]
 }
