@@ -395,9 +395,8 @@ proc draw_klara_nswitch {} {
     return [dict create bbox [list 0 0 [klara_snap $w] [klara_snap $ytop]] ports $ports]
 }
 
-# segments of a cell's res_xhigh_po_0p35 in its schematic: {count length};
-# each is drawn as one straight segment of that length, all of one length
-proc power_res_segments {cell} {
+# drawn length of a cell's one res_xhigh_po_0p35, from its schematic
+proc power_res_length {cell} {
     global power_dir
     set f [open [file join $power_dir .. cells $cell.spice]]
     set text [read $f]
@@ -406,27 +405,28 @@ proc power_res_segments {cell} {
     foreach line [split $text "\n"] {
         if {![regexp -nocase {^\s*x\S+\s.*\ssky130_fd_pr__res_xhigh_po_0p35\s} "$line "]} continue
         if {![regexp {\sl=\{0\.0592\+\(([0-9.]+)-0\.0592\)\*xpo_tc\}} $line -> l]} {
-            error "power_res_segments: $cell: no drawn length in '$line'"
+            error "power_res_length: $cell: no drawn length in '$line'"
         }
         lappend lengths $l
     }
-    if {[llength $lengths] == 0} { error "power_res_segments: $cell has no res_xhigh_po_0p35" }
-    if {[llength [lsort -unique -real $lengths]] != 1} {
-        error "power_res_segments: $cell has segments of lengths [lsort -unique -real $lengths]"
-    }
-    return [list [llength $lengths] [lindex $lengths 0]]
+    if {[llength $lengths] != 1} { error "power_res_length: $cell has [llength $lengths] res_xhigh_po_0p35" }
+    return [lindex $lengths 0]
 }
 
 # store MIM at the bottom left, the diode clip and the charge PMOS (n-well on
-# out) above it, the level resistor as a serpentine of equal segments on the
-# right; store runs up the gap between them, gnd along the bottom, in and out
-# leave at the top and gate_ls at the right
+# out) above it, the level resistor as one serpentine of equal segments on
+# the right, both ends on its left; store runs up the gap between them, gnd
+# and gate_ls along the bottom, in and out leave at the top
 proc draw_klara_lowhold {} {
     load klara_lowhold
-    lassign [power_res_segments klara_lowhold] nseg lseg
-    # an odd count ends the serpentine at its far side
-    if {$nseg % 2 == 0} { error "draw_klara_lowhold: $nseg segments end on one side" }
+    # Magic extracts the generator's serpentine as one resistor and counts its
+    # turns too: 46 segments of 58.455 um extract as 2700 um
+    set length [power_res_length klara_lowhold]
+    if {$length != 2700} { error "draw_klara_lowhold: the serpentine is fitted to 2700 um, not $length" }
+    set nseg 46
+    set lseg 58.455
     set ygnd 1.0
+    set ygate 2.3
     set y0 2.5
 
     # MIM, its bottom plate's metal4 strap on the left
@@ -436,11 +436,11 @@ proc draw_klara_lowhold {} {
     set xs [expr {$mx1 + 1.8}]
 
     # resistor, segments along x
-    set res [klara_device res_xhigh_po_0p35 [list w 0.35 l $lseg nx $nseg guard 1] \
-        [expr {$xs + 1.0}] [expr {$ygnd + 1.0}] 90]
+    set res [klara_device res_xhigh_po_0p35 [list w 0.35 l $lseg nx $nseg snake 1 guard 1] \
+        [expr {$xs + 1.0}] [expr {$ygate + 0.7}] 90]
     lassign [dict get $res bbox] rx0 ry0 rx1 ry1
     set pres [klara_device_pads $res]
-    set w [expr {$rx1 + 2.0}]
+    set w [expr {$rx1 + 2.5}]
     set h [expr {$ry1 + 1.0}]
 
     # charge PMOS under the top edge, clip above the MIM
@@ -452,26 +452,14 @@ proc draw_klara_lowhold {} {
     set ppm [klara_device_pads $pm]
     set pcl [klara_device_pads $cl]
 
-    # resistor ends: left and right contacts, bottom up
-    set xmid [expr {($rx0 + $rx1) / 2.0}]
-    set left {}
-    set right {}
-    foreach r [dict get $pres res] {
-        if {([lindex $r 0] + [lindex $r 2]) / 2.0 < $xmid} { lappend left $r } else { lappend right $r }
-    }
-    set left [lsort -real -index 1 $left]
-    set right [lsort -real -index 1 $right]
-    if {[llength $left] != $nseg || [llength $right] != $nseg} {
-        error "draw_klara_lowhold: [llength $left] and [llength $right] resistor ends for $nseg segments"
-    }
-    # serpentine from the top left: segment pairs joined on metal1, the right
-    # side first
-    for {set j 0} {$j < $nseg - 1} {incr j} {
-        set k [expr {$nseg - 1 - $j}]
-        set side [expr {$j % 2 == 0 ? $right : $left}]
-        lassign [lindex $side $k] a0 b0 a1 b1
-        lassign [lindex $side [expr {$k - 1}]] c0 d0 c1 d1
-        klara_paint m1 [expr {min($a0, $c0)}] $d0 [expr {max($a1, $c1)}] $b1
+    # resistor ends, bottom up
+    set ends [lsort -real -index 1 [dict get $pres res]]
+    if {[llength $ends] != 2} { error "draw_klara_lowhold: [llength $ends] resistor ends" }
+    # the serpentine's contacts end on li: mcon onto each
+    foreach r $ends {
+        lassign $r a0 b0 a1 b1
+        if {$a1 > ($rx0 + $rx1) / 2.0} { error "draw_klara_lowhold: a resistor end on the right" }
+        klara_paint mcon [expr {$a0 + 0.1}] [expr {$b0 + 0.09}] [expr {$a1 - 0.1}] [expr {$b1 - 0.09}]
     }
 
     # gnd: the bottom plate down to the gnd track, the resistor's ring, the
@@ -481,7 +469,7 @@ proc draw_klara_lowhold {} {
     klara_via $xg $ygnd m2 m3 0.6 0.6
     set t [klara_tap_side $pres bottom]
     klara_tap_tie $t
-    set xt [expr {[lindex $t 0] + 0.5}]
+    set xt [expr {[lindex $t 2] - 0.5}]
     klara_paint m1 [expr {$xt - 0.15}] $ygnd [expr {$xt + 0.15}] [lindex $t 3]
     klara_via $xt $ygnd m1 m2 0.6 0.6
     klara_wire m2 $xg $ygnd $xt $ygnd 0.6
@@ -505,7 +493,7 @@ proc draw_klara_lowhold {} {
     klara_wire m2 $x $y $xs $y 0.4
     lassign [power_sd_via [lindex [dict get $ppm sd] 1]] x y
     klara_wire m2 $x $y $xs $y 0.4
-    lassign [lindex $left end] a0 b0 a1 b1
+    lassign [lindex $ends 1] a0 b0 a1 b1
     set ys [expr {($b0 + $b1) / 2.0}]
     klara_paint m1 [expr {$xs - 0.3}] $b0 $a1 $b1
     klara_via $xs $ys m1 m2 0.6 0.6
@@ -526,16 +514,19 @@ proc draw_klara_lowhold {} {
     klara_wire m2 $x $y $xin $y 0.4
     klara_wire m2 $xin $y $xin [expr {$h - 1.0}] 0.4
 
-    # gate_ls: the serpentine's bottom right end to the right edge
-    lassign [lindex $right 0] a0 b0 a1 b1
+    # gate_ls: the serpentine's bottom left end, under the resistor to the
+    # right edge
+    lassign [lindex $ends 0] a0 b0 a1 b1
     set yl [expr {($b0 + $b1) / 2.0}]
-    klara_paint m1 $a0 $b0 [expr {$w - 0.7}] $b1
-    klara_via [expr {$w - 1.0}] $yl m1 m2 0.6 0.6
+    klara_paint m1 [expr {$xs - 0.3}] $b0 $a1 $b1
+    klara_via $xs $yl m1 m2 0.6 0.6
+    klara_wire m2 $xs $yl $xs $ygate 0.4
+    klara_wire m2 $xs $ygate [expr {$w - 1.0}] $ygate 0.4
 
     set ports [dict create]
     dict set ports in [klara_pin in m2 $xin [expr {$h - 1.0}]]
     dict set ports out [klara_pin out m2 $xo [expr {$h - 1.0}]]
-    dict set ports gate_ls [klara_pin gate_ls m2 [expr {$w - 1.0}] $yl]
+    dict set ports gate_ls [klara_pin gate_ls m2 [expr {$w - 1.0}] $ygate]
     dict set ports gnd [klara_pin gnd m2 $xg $ygnd]
     return [dict create bbox [list 0 0 [klara_snap $w] [klara_snap $h]] ports $ports]
 }
