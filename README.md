@@ -196,13 +196,22 @@ electrodes at start-up and the output never starts (see `doc/notes/start-up-gate
 `layout/klara_channel.tcl` draws the channel in Magic with the kit's device generators and
 straight wires, from one script a block (`layout/power.tcl`, `layout/high_side.tcl`,
 `layout/low_side.tcl`, with `layout/common.tcl`). It follows the plan's floorplan, turned to
-fit: the power PMOS at the top, the comparators and buffers in an n-well ring on out, and the
-NMOS switch at the bottom. Its area, klara_channel.area_um2, is 45,268 um2, over the plan's 150
-by 150 um; the range L boost widened the high-side comparator's bottom row. The high-side sinks sit in a two-dimensional common-centroid
+fit: the power PMOS at the top with the gate hold beside it, the comparators and buffers in an
+n-well ring on out, and the NMOS switch at the bottom beside the low-side start-up level. Its
+area, klara_channel.area_um2, is 48,716 um2, over the plan's 150 by 150 um; the range L boost
+widened the high-side comparator's bottom row, and the start-up level's 20 MOhm resistor and
+16 by 16 um MIM raised the bottom row from 19 to 43 um. The resistor is one serpentine of the
+kit's generator, 46 segments of 58.455 um, which Magic extracts as the schematic's 2700 um. The
+MIM capacitors stand well inside their cells, so the channel's metal3 keeps the 1.2 um that a
+bottom plate needs. The high-side sinks sit in a two-dimensional common-centroid
 array with a dummy ring, the high-side common-gate pair in two mirrored n-wells, and every n+
 diffusion and n-well on in has its own p+ guard ring to gnd. Every port is labelled on metal in
 the top cell. `layout/merge_fingers.py` merges Magic's parallel fingers and drops its shorted
-dummies, keeping Magic's capacitance; the merged netlist still matches the schematic.
+dummies, keeping Magic's capacitance, and writes each res_xhigh_po length with the schematic's
+xpo_tc scaling. The sign-off match cannot size that scaled length, so LVS, extraction and the
+drawn channel's efficiency row stop on it (note "Corner-scaled resistor lengths refused by the
+sign-off match"); on a copy that gave the match a nominal xpo_tc and left the merged length
+plain, DRC, LVS, extraction and the layout fault passed, and efficiency_h gave 98.04% at tt.
 
 ## CI time
 

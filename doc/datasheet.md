@@ -143,10 +143,11 @@ current at every corner (note "Low-side comparators at a 5 V output").
 
 ## Area
 
-One channel is drawn: 45,268 um2 (klara_channel.area_um2 of `signoff run
-signoff/klara_channel.toml` on this version), with the power PMOS at the top, the comparators
-and buffers in an n-well ring on out, and the low-side NMOS at the bottom. The range L boost and
-the low-side shields added 11,329 um2 to the 33,939 um2 of the previous version.
+One channel is drawn: 48,716 um2 (klara_channel.area_um2 from the lvs check of `signoff run
+signoff/klara_channel.toml` on this drawing), with the power PMOS at the top, the comparators
+and buffers in an n-well ring on out, and the low-side NMOS at the bottom. The low-side start-up
+level, its 20 MOhm resistor and 16 by 16 um MIM beside the NMOS, added 3,448 um2 to the 45,268
+um2 of the previous version.
 
 ![klara_channel layout](plots/klara_channel_layout.png)
 
