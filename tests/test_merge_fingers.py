@@ -101,7 +101,7 @@ class Merge(unittest.TestCase):
         lengths = {name: merged[name][2]["l"] for name in ("X0", "X1", "X2", "X3")}
         self.assertEqual(lengths, {"X0": "{0.0592+(60-0.0592)*xpo_tc}",
                                    "X1": "{0.0592+(60-0.0592)*xpo_tc}",
-                                   "X2": "{0.0592+(2700-0.0592)*xpo_tc}",
+                                   "X2": "{0.0592+(67.5-0.0592)*xpo_tc}",
                                    "X3": "12"})
         self.assertEqual(merged["X4"][2], {"l": "16", "w": "16"})
 
