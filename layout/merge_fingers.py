@@ -12,11 +12,7 @@ nf=28, and exactly that of w=0.89 m=28 (doc/notes/finger-width-bins.md).
 
 A MOS whose drain and source are one net and whose gate is on that net, or on
 its own body (tied off), is a shorted dummy and is dropped, with a comment in
-the output.  Capacitors, resistors and other kit devices are copied as they are,
-but for the length of each res_xhigh_po: ngspice drops that resistor's
-temperature coefficient, so the schematic scales its body by the corner's
-xpo_tc, and Magic writes the drawn length L as a plain number.  It becomes
-l={0.0592+(L-0.0592)*xpo_tc}, as in the schematic.
+the output.  Capacitors, resistors and other kit devices are copied as they are.
 """
 
 import re
@@ -25,11 +21,6 @@ from decimal import Decimal, localcontext
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__(special_)?[np]fet", re.IGNORECASE)
 KIT_MODEL = re.compile(r"^sky130_fd_pr__", re.IGNORECASE)
-# poly resistors whose width is in the model's name; Magic writes their l only
-FIXED_WIDTH = re.compile(r"^sky130_fd_pr__res_(x?high_po)_\dp\d\d$", re.IGNORECASE)
-SCALED = re.compile(r"^sky130_fd_pr__res_xhigh_po", re.IGNORECASE)
-# the body's length beyond the model's fixed 0.0592 um, scaled by the corner
-SCALED_LENGTH = "{{0.0592+({}-0.0592)*xpo_tc}}"
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?")
 SCALE = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12,
          "f": -15, "a": -18}
@@ -118,35 +109,19 @@ def parse_device(line, where):
     name, nodes, model = positional[0], positional[1:-1], positional[-1]
     if not KIT_MODEL.match(model):
         raise NetlistError(f"{where}: unknown element '{name}' of '{model}'")
-    sizes = ("l",) if FIXED_WIDTH.match(model) else ("w", "l")
-    for key in sizes:
+    for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{where}: device {name} has no {key}")
     if MOS_MODEL.match(model):
         if len(nodes) != 4:
             raise NetlistError(f"{where}: MOS {name} has {len(nodes)} terminals, not 4")
         return Mos(name, nodes, model, params, where)
-    for key in sizes:
+    for key in ("w", "l"):
         try:
             number(params[key])
         except NetlistError as error:
             raise NetlistError(f"{where}: {error}") from None
     return None
-
-
-def scaled_resistor(line):
-    """A res_xhigh_po line with its drawn length scaled by xpo_tc, as in the schematic."""
-    fields = line.split()
-    model = next(field for field in fields[1:] if "=" not in field and KIT_MODEL.match(field))
-    if not SCALED.match(model):
-        return line, False
-    out = []
-    for field in fields:
-        key, _, value = field.partition("=")
-        if key.lower() == "l":
-            field = "l=" + SCALED_LENGTH.format(spice(number(value)))
-        out.append(field)
-    return " ".join(out), True
 
 
 def parse(text):
@@ -206,14 +181,10 @@ def merge(text):
     """Reduced netlist text, and a summary of what was done."""
     items, subckt, ends, capacitance = parse(text)
     groups, order, dropped, mos_in, kept = {}, [], [], 0, 0
-    scaled = 0
     for kind, item in items:
         if kind != "mos":
-            if item[0].lower() == "x":
-                item, rewritten = scaled_resistor(item)
-                scaled += rewritten
-                kept += 1
             order.append(("keep", item))
+            kept += item[0].lower() == "x"
             continue
         mos_in += 1
         if item.dummy():
@@ -241,7 +212,7 @@ def merge(text):
             lines.append(device_line(groups[item]))
     lines.append(ends)
     summary = {"mos_in": mos_in, "mos_out": len(groups), "dropped": [m.name for m in dropped],
-               "other_devices": kept, "scaled_resistors": scaled, "capacitance": capacitance}
+               "other_devices": kept, "capacitance": capacitance}
     return "\n".join(lines) + "\n", summary
 
 
@@ -293,7 +264,6 @@ def main(argv):
     dropped = ", ".join(summary["dropped"]) or "none"
     print(f"merge_fingers: {summary['mos_in']} MOS to {summary['mos_out']}, "
           f"shorted dummies dropped: {dropped}; {summary['other_devices']} other devices "
-          f"({summary['scaled_resistors']} res_xhigh_po scaled by xpo_tc) "
           f"and {spice(summary['capacitance'] * Decimal('1e15'))} fF of capacitors kept")
     return 0
 

@@ -96,15 +96,6 @@ class Merge(unittest.TestCase):
         for name in ("X1", "X2", "X3"):
             self.assertIn(f"* dropped shorted dummy {name} ", merged)
 
-    def test_resistor_lengths_scaled(self):
-        merged = devices(self.merge((CASES / "merge_fingers_resistors.spice").read_text()))
-        lengths = {name: merged[name][2]["l"] for name in ("X0", "X1", "X2", "X3")}
-        self.assertEqual(lengths, {"X0": "{0.0592+(60-0.0592)*xpo_tc}",
-                                   "X1": "{0.0592+(60-0.0592)*xpo_tc}",
-                                   "X2": "{0.0592+(67.5-0.0592)*xpo_tc}",
-                                   "X3": "12"})
-        self.assertEqual(merged["X4"][2], {"l": "16", "w": "16"})
-
 
 class Refuse(unittest.TestCase):
     def refuse(self, text, reason):
@@ -118,10 +109,6 @@ class Refuse(unittest.TestCase):
 
     def test_garbled_case(self):
         self.refuse((CASES / "merge_fingers_garbled.spice").read_text(), "line 4: device X1 has no w")
-
-    def test_garbled_resistor_length(self):
-        self.refuse((CASES / "merge_fingers_resistor_garbled.spice").read_text(),
-                    "line 4: '6o' is not a number")
 
     def test_missing_input(self):
         with tempfile.TemporaryDirectory() as folder:
