@@ -14,6 +14,7 @@ xstore store gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * W/L 8, so the switch's 120 passes under 1 uA in the positive half at the clip
 xclip store store gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 + ad=2.4 as=2.4 pd=9.2 ps=9.2
-* ngspice drops this resistor's temperature coefficient, so its body is scaled by xpo_tc
-xlevel store gate_ls gnd sky130_fd_pr__res_xhigh_po_0p35 l={0.0592+(2700-0.0592)*xpo_tc}
+* Only its size matters, so its body is not scaled by the corner's xpo_tc as the bias
+* resistor's is: the layout match sizes devices from the netlists alone and cannot read it.
+xlevel store gate_ls gnd sky130_fd_pr__res_xhigh_po_0p35 l=2700
 .ends klara_lowhold

@@ -404,7 +404,7 @@ proc power_res_length {cell} {
     set lengths {}
     foreach line [split $text "\n"] {
         if {![regexp -nocase {^\s*x\S+\s.*\ssky130_fd_pr__res_xhigh_po_0p35\s} "$line "]} continue
-        if {![regexp {\sl=\{0\.0592\+\(([0-9.]+)-0\.0592\)\*xpo_tc\}} $line -> l]} {
+        if {![regexp {\sl=([0-9.]+)(\s|$)} $line -> l]} {
             error "power_res_length: $cell: no drawn length in '$line'"
         }
         lappend lengths $l
