@@ -21,6 +21,8 @@ from decimal import Decimal, localcontext
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__(special_)?[np]fet", re.IGNORECASE)
 KIT_MODEL = re.compile(r"^sky130_fd_pr__", re.IGNORECASE)
+# poly resistors whose width is in the model's name; Magic writes their l only
+FIXED_WIDTH = re.compile(r"^sky130_fd_pr__res_(x?high_po)_\dp\d\d$", re.IGNORECASE)
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?")
 SCALE = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12,
          "f": -15, "a": -18}
@@ -109,14 +111,15 @@ def parse_device(line, where):
     name, nodes, model = positional[0], positional[1:-1], positional[-1]
     if not KIT_MODEL.match(model):
         raise NetlistError(f"{where}: unknown element '{name}' of '{model}'")
-    for key in ("w", "l"):
+    sizes = ("l",) if FIXED_WIDTH.match(model) else ("w", "l")
+    for key in sizes:
         if key not in params:
             raise NetlistError(f"{where}: device {name} has no {key}")
     if MOS_MODEL.match(model):
         if len(nodes) != 4:
             raise NetlistError(f"{where}: MOS {name} has {len(nodes)} terminals, not 4")
         return Mos(name, nodes, model, params, where)
-    for key in ("w", "l"):
+    for key in sizes:
         try:
             number(params[key])
         except NetlistError as error:

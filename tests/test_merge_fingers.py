@@ -85,6 +85,12 @@ class Merge(unittest.TestCase):
             f"X2 a b gnd gnd {NFET} w=2 l=1\n.ends\n"))
         self.assertEqual(sorted(merged), ["X0", "X1", "X2"])
 
+    def test_resistor_of_fixed_width_kept(self):
+        # the model names the width, and Magic writes the length with a scale suffix
+        line = "X1 a b gnd sky130_fd_pr__res_xhigh_po_0p35 l=2.7k"
+        merged = self.merge(HEADER + f"X0 a b gnd gnd {NFET} w=1 l=1\n{line}\n.ends\n")
+        self.assertIn(line, merged.splitlines())
+
     def test_dummies(self):
         merged = self.merge(HEADER +
             f"X0 a b gnd gnd {NFET} w=1 l=1\n"
@@ -126,6 +132,14 @@ class Refuse(unittest.TestCase):
     def test_missing_subckt_or_ends(self):
         self.refuse(f"X0 a b gnd gnd {NFET} w=1 l=1\n.ends\n", "outside the .subckt")
         self.refuse(HEADER + f"X0 a b gnd gnd {NFET} w=1 l=1\n", "no .ends")
+
+    def test_resistor_without_length(self):
+        self.refuse(HEADER + f"X0 a b gnd gnd {NFET} w=1 l=1\n"
+                    "X1 a b gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35\n.ends\n", "device X1 has no l")
+
+    def test_resistor_garbled_length(self):
+        self.refuse(HEADER + f"X0 a b gnd gnd {NFET} w=1 l=1\n"
+                    "X1 a b gnd sky130_fd_pr__res_xhigh_po_0p35 l=2.7q\n.ends\n", "'2.7q' is not a number")
 
     def test_no_devices(self):
         self.refuse(HEADER + "C0 a gnd 1e-15\n.ends\n", "no devices")
