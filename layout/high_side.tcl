@@ -30,8 +30,23 @@ proc hs_mos {kind w l nf x y {extra {}}} {
         }
         set yo [expr {$y + 0.155}]
     }
+    # without the top gate pads (guarded pfets) the diffusion sits 0.18 above
+    # the generator's centre and the ring's top side 0.355 lower
+    set topc [expr {![dict exists $params topc] || [dict get $params topc] != 0}]
+    if {!$topc} {
+        if {$kind ne "p" || [dict get $params guard] == 0} {
+            error "hs_mos: topc 0 is drawn for guarded pfets only"
+        }
+        set yo [expr {$y - 0.18}]
+    }
     set d [klara_device $gen $params 0 0]
     lassign [dict get $d origin] ox oy
+    if {!$topc} {
+        lassign [lindex [dict get [klara_device_pads $d] sd] 0] - a - b
+        if {abs(($a + $b) / 2.0 - $oy - 0.18) > 0.003} {
+            error "hs_mos: topc 0 diffusion is not 0.18 above the centre"
+        }
+    }
     select cell [dict get $d use]
     move to [klara_um [expr {$x - $ox}]] [klara_um [expr {$yo - $oy}]]
     # an unguarded device has no tap of its own, so it cannot pass LU.2 as a
@@ -53,13 +68,18 @@ proc hs_mos {kind w l nf x y {extra {}}} {
     set g1 [dict get $r gpad1]
     set rx [expr {$nf * $p / 2.0 + [dict get $r ringx]}]
     set ry [expr {$hw + [dict get $r ringy]}]
+    set rt $ry
+    set top [list [expr {$y + $hw + $g0}] [expr {$y + $hw + $g1}]]
+    if {!$topc} {
+        set rt [expr {$hw + 0.655}]
+        set top {}
+    }
     set e [dict get $r well]
-    return [dict create kind $kind w $w l $l nf $nf x $x y $y sd $sd fing $fing \
-        top [list [expr {$y + $hw + $g0}] [expr {$y + $hw + $g1}]] \
+    return [dict create kind $kind w $w l $l nf $nf x $x y $y sd $sd fing $fing top $top \
         bot [list [expr {$y - $hw - $g1}] [expr {$y - $hw - $g0}]] \
-        ring [list [expr {$x - $rx}] [expr {$y - $ry}] [expr {$x + $rx}] [expr {$y + $ry}]] \
+        ring [list [expr {$x - $rx}] [expr {$y - $ry}] [expr {$x + $rx}] [expr {$y + $rt}]] \
         edge [list [expr {$x - $rx - $e}] [expr {$y - $ry - $e}] \
-                   [expr {$x + $rx + $e}] [expr {$y + $ry + $e}]]]
+                   [expr {$x + $rx + $e}] [expr {$y + $rt + $e}]]]
 }
 
 # device of the same row placed right of device d, its ring gap from d's ring
@@ -90,12 +110,13 @@ proc hs_reset {} {
     set hs_links {}
 }
 
+# a net named - leaves its lane empty
 proc hs_channel {chan y0 pitch nets} {
     global hs_chan
     set c [dict create]
     set i 0
     foreach net $nets {
-        dict set c $net [expr {$y0 + $i * $pitch}]
+        if {$net ne "-"} { dict set c $net [expr {$y0 + $i * $pitch}] }
         incr i
     }
     set hs_chan($chan) $c
@@ -300,23 +321,55 @@ proc hs_finish {ports {turn ""}} {
 # ---------------------------------------------------------------------------
 # klara_hsbuf: PMOS rows above the channel, NMOS rows below it
 
+# device turned a quarter, its fingers lying along x, with its well's
+# lower-left corner at x y; returns its pads (klara_device_pads), the
+# strips bottom up, and its bbox
+proc hs_mos_flat {kind w l nf x y} {
+    set gen [expr {$kind eq "n" ? "nfet_g5v0d10v5" : "pfet_g5v0d10v5"}]
+    set d [klara_device $gen [list w $w l $l nf $nf guard 1] $x $y 90]
+    set pads [klara_device_pads $d]
+    dict set pads sd [lsort -real -index 1 [dict get $pads sd]]
+    dict set pads bbox [dict get $d bbox]
+    return $pads
+}
+
+# strip i of device d on metal2 to a metal1 strip or gate row at height y
+proc hs_sd_to {d i y net} {
+    set x [hs_sx $d $i]
+    hs_via1_v $x [dict get $d y]
+    hs_drop $x [dict get $d y] $y $net
+    hs_via1_h $x $y
+}
+
 proc draw_klara_hsbuf {} {
     load klara_hsbuf
     hs_reset
     set xc 25.0
-    hs_channel ch 9.0 1.3 {gnd pull_up gate on_n pull_down vctl}
+    # pull_down alone on the top lane, a lane clear of vctl
+    hs_channel ch 9.0 1.3 {gnd gate on_n pull_up vctl - pull_down}
 
     # NMOS: pull-down driver and output device, then the l=8 stack
     set n2a [hs_mos n 1 0.5 1 10.0 2.34]
     # xfinal_n is one finger of 3 um: its ring top is level with xdown_n's
     set n2b [hs_mos n 3 0.5 1 17.0 1.59]
     set n1 [hs_mos n 0.42 8 2 [expr {$xc + 3.0}] 6.38]
-    # PMOS: pull-up driver and output device, then the l=20 latch and the l=8 stack
-    set p3a [hs_mos p 1 0.5 1 21.0 20.885]
+    # PMOS, their wells 1.15 um above the channel: the l=20 latch, the pull-up
+    # driver and the output device; the l=8 stack and the boost switch above
+    # the latch; the boost source on top, its fingers lying along x.
+    # The latch and the switch have no top gate pads: the latch's held 3 fF of
+    # pull_down over its well.
+    set p2 [hs_mos p 0.42 20 2 21.435 19.895 {topc 0}]
+    set p3a [hs_mos p 1 0.5 1 44.41 20.185]
     # xfinal_p is one finger of 6 um: its ring bottom is level with xup_p's
-    set p3b [hs_mos p 6 0.5 1 27.0 21.385]
-    set p2 [hs_mos p 0.42 20 2 [expr {$xc + 1.0}] 27.565]
-    set p1 [hs_mos p 0.42 8 2 $xc 30.955]
+    set p3b [hs_mos p 6 0.5 1 47.49 22.685]
+    set p1 [hs_mos p 0.42 8 2 11.235 22.93]
+    set sw [hs_mos p 1 0.5 1 24.0 23.22 {topc 0}]
+    set bs [hs_mos_flat p 40 1 8 0.515 [lindex [dict get $sw edge] 3]]
+    lassign [dict get $bs bbox] bx0 - bx1 -
+    set sy {}
+    foreach r [dict get $bs sd] { lappend sy [lindex [hs_mid $r] 1] }
+    # one n-well between the rows
+    klara_paint nwell 0 [lindex [dict get $p2 edge] 3] $bx1 [lindex [dict get $sw edge] 3]
 
     # xdown_n: pull_down | gnd, gate on_n
     hs_tie $n2a 1
@@ -335,35 +388,69 @@ proc draw_klara_hsbuf {} {
     hs_gate_bar $n1 top 0 1
     hs_gate $n1 top [hs_fx $n1 0] ch on_n
 
-    # xup_p: pull_up | vctl, gate on_n
-    hs_tie $p3a 1
-    hs_sd $p3a 0 ch pull_up
-    hs_sd $p3a 1 ch vctl
-    hs_gate $p3a bot [expr {[lindex [dict get $p3a ring] 2] + 0.6}] ch on_n
-    # xfinal_p: gate | vctl, gate pull_up
-    hs_tie $p3b 1
-    hs_sd $p3b 0 ch gate
-    hs_sd $p3b 1 ch vctl
-    hs_gate $p3b bot [expr {[lindex [dict get $p3b ring] 2] + 0.6}] ch pull_up
-    # xlatch1, xlatch2: on_n | latch_stack | vctl, gates pull_down
+    # xlatch1, xlatch2: on_n | latch_stack | vctl, gates pull_down; the gate
+    # row takes every PMOS pull_down and drops once, between the NMOS ones
     hs_tie $p2 2
     hs_sd $p2 0 ch on_n
     hs_sd $p2 2 ch vctl
     hs_gate_bar $p2 bot 0 1
-    hs_gate $p2 bot [hs_fx $p2 1] ch pull_down
-    # xdown_p1, xdown_p2: pull_down | down_stack | vctl, gates on_n
+    hs_gate $p2 bot 14.0 ch pull_down
+    set yg [expr {[tcl::mathop::+ {*}[dict get $p2 bot]] / 2.0}]
+    # xup_p: pull_up | vctl, gate on_n
+    hs_tie $p3a 1
+    hs_sd $p3a 0 ch pull_up
+    hs_sd $p3a 1 ch vctl
+    hs_gate $p3a bot [expr {[lindex [dict get $p3a ring] 0] - 0.6}] ch on_n
+    # xfinal_p: gate | vctl, gate pull_up
+    hs_tie $p3b 1
+    hs_sd $p3b 0 ch gate
+    hs_sd $p3b 1 ch vctl
+    hs_gate $p3b bot [expr {[lindex [dict get $p3b ring] 0] - 0.6}] ch pull_up
+    # xdown_p1, xdown_p2: pull_down | down_stack | vctl, gates on_n; on_n
+    # down the latch's on_n strip, vctl up to the boost source
     hs_tie $p1 2
-    hs_sd $p1 0 ch pull_down
-    hs_sd $p1 2 ch vctl
+    hs_sd_to $p1 0 $yg pull_down
+    hs_sd_to $p1 2 [lindex $sy 0] vctl
     hs_gate_bar $p1 bot 0 1
-    hs_gate $p1 bot [expr {[lindex [dict get $p1 ring] 0] - 0.6}] ch on_n
+    hs_gate $p1 bot [hs_sx $p2 0] ch on_n
+    # xboost_switch: pull_down | boost_mid, gate on_n from the stack's gate
+    # row, well on vctl through the stack's ring
+    hs_sd_to $sw 0 $yg pull_down
+    lassign [dict get $p1 bot] y0 y1
+    klara_paint m1 [lindex [dict get $p1 fing] end 1] $y0 [lindex [dict get $sw fing] 0 0] $y1
+    set y [dict get $p1 y]
+    klara_paint li [expr {[lindex [dict get $p1 ring] 2] - 0.085}] [expr {$y - 0.085}] \
+        [expr {[lindex [dict get $sw ring] 0] + 0.085}] [expr {$y + 0.085}]
+    # xboost_source: boost_mid | vctl, gate pbias; vctl on the even strips
+    # (the outer ones on the ring), down to the latch's vctl strip; boost_mid
+    # on the odd ones, down to the switch
+    set xv [hs_sx $p2 2]
+    foreach i {0 2 4 6 8} { hs_via1_h $xv [lindex $sy $i] }
+    hs_drop $xv [dict get $p2 y] [lindex $sy 8] vctl
+    foreach i {1 3 5} { hs_via1_h [hs_sx $sw 1] [lindex $sy $i] }
+    hs_sd_to $sw 1 [lindex $sy 7] boost_mid
+    set xb [expr {($bx0 + $bx1) / 2.0}]
+    lassign [klara_tap_side $bs bottom] - ry0 - ry1
+    klara_paint li [expr {$xb - 0.085}] [expr {($ry0 + $ry1) / 2.0}] [expr {$xb + 0.085}] [lindex $sy 0]
+    # pbias: the left gate pads joined, up to metal3 at the middle finger
+    set pads {}
+    foreach r [dict get $bs gate] { if {[lindex $r 0] < $xb} { lappend pads $r } }
+    set pads [lsort -real -index 1 $pads]
+    lassign [lindex $pads 0] gx0 gy0 gx1 -
+    klara_paint m1 $gx0 $gy0 $gx1 [lindex $pads end 3]
+    lassign [hs_mid [lindex $pads [expr {[llength $pads] / 2}]]] gx gy
+    hs_via1_v $gx $gy
+    klara_paint m2 [expr {$gx - 0.185}] [expr {$gy - 0.185}] [expr {$gx + 0.185}] [expr {$gy + 0.185}]
+    klara_paint via2 [expr {$gx - 0.14}] [expr {$gy - 0.14}] [expr {$gx + 0.14}] [expr {$gy + 0.14}]
+    klara_paint m3 [expr {$gx - 0.25}] [expr {$gy - 0.25}] [expr {$gx + 0.25}] [expr {$gy + 0.25}]
 
-    # rails and on_n leave on the left, gate on the right
-    set xr [expr {[lindex [dict get $p2 edge] 2] + 0.5}]
+    # rails, on_n and pbias leave on the left, gate on the right
+    set xr [expr {[lindex [dict get $p3b edge] 2] + 0.5}]
     set ports [dict create]
     dict set ports on_n [hs_pin ch on_n 1.0]
     dict set ports gate [hs_pin ch gate [expr {$xr - 1.0}]]
     dict set ports vctl [hs_pin ch vctl 1.0]
+    dict set ports pbias [klara_pin pbias m3 1.0 $gy]
     dict set ports gnd [hs_pin ch gnd 1.0]
     hs_straps ch
     hs_check
