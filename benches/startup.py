@@ -5,6 +5,7 @@ import argparse
 import sys
 
 import measure
+import peaks
 import rectifier
 from rectifier import log, print_figure
 
@@ -27,15 +28,17 @@ def main():
     result = rectifier.trim(setup, "L", target, arguments.settle, arguments.measure)
     final = result.mean_output
 
-    # A discharged start: out and vctl held at 0 V for the operating point, no uic.
-    waves = rectifier.simulate(setup, "startup", result.ip, "L", 0.0, arguments.cycles, ["v(out)"])
+    # A discharged start: out and vctl held at 0 V for the operating point, no uic. The run
+    # ends at the first cycle whose mean reaches 90%, or after its last cycle.
+    level = FRACTION * final
+    waves = rectifier.simulate(setup, "startup", result.ip, "L", 0.0, arguments.cycles, ["v(out)"],
+                               until=level)
     rectifier.cost_summary(setup)
-    windows = measure.cycle_windows(0, arguments.cycles)
+    windows = measure.cycle_windows(0, rectifier.complete_cycles(waves))
     means = measure.cycle_means(waves["time"], waves["v(out)"], windows)
     log("startup cycle means: " + ", ".join(f"{m:.4f}" for m in means))
-    cycle = measure.first_cycle_reaching(means, FRACTION * final)
 
-    print_figure("cycles_90", cycle if cycle is not None else arguments.cycles + 1)
+    print_figure("cycles_90", peaks.cycles_to_reach(means, level, arguments.cycles))
     print_figure("final_v", final)
     print_figure("ip_ua", 1e6 * result.ip)
 

@@ -34,7 +34,7 @@ xh_high in1_h_high in2_h_high in3_h_high in4_h_high out_h_high out_h_high range_
 xl_low in1_l_low in2_l_low in3_l_low in4_l_low out_l_low out_l_low range_l_low 0 klara
 xl_high in1_l_high in2_l_high in3_l_high in4_l_high out_l_high out_l_high range_l_high 0 klara
 
-.tran 20u 8m
+.tran 20u 8m 0 2u
 
 .control
 set num_threads=1

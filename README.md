@@ -175,19 +175,22 @@ in1 in2 in3 in4 out vctl range gnd; RANGE is strapped to vctl for range H and to
 | Cell | Ports | Content |
 |---|---|---|
 | klara | in1 in2 in3 in4 out vctl range gnd | four channels and the bias |
-| klara_channel | in out vctl range nbias pbias gnd | the eight leaves below; drawn, see Layout |
+| klara_channel | in out vctl range nbias pbias gnd | the nine leaves below; drawn, see Layout |
 | klara_pswitch | in out gate well | 300/0.5 um power PMOS in 30 fingers |
 | klara_wellsel | in out well | cross-connected PMOS pair, well at the higher of in and out |
-| klara_gatehold | in out gate gnd | grounds the power gate from in while out is still low |
+| klara_gatehold | in out gate nbias gnd | grounds the power gate from in while out is still low, and holds it there until the bias runs |
 | klara_hscomp | in vctl range nbias gnd on_n gate | common-gate stage, inverting gain stage, a turn-off leg that follows gate, and a range L boost while its input is up; on_n low turns the PMOS on |
-| klara_hsbuf | on_n gate vctl gnd | skewed first stage, on_n latch and final stage; non-inverting |
+| klara_hsbuf | on_n gate vctl pbias gnd | skewed first stage with a switch-on path of eight bias units, on_n latch and final stage; non-inverting |
 | klara_nswitch | in gate_ls gnd | 60/0.5 um low-side NMOS in 6 fingers |
+| klara_lowhold | in out gate_ls gnd | until the control runs, holds gate_ls just under an NMOS threshold from the electrode's peaks through 20 MOhm |
 | klara_lscomp | in vctl pbias gnd on_ls | common-gate stage and inverting gain stage; on_ls high turns the NMOS on |
 | klara_lsbuf | on_ls gate_ls vctl gnd | skewed first stage and final stage; non-inverting |
 | klara_bias | vctl nbias pbias gnd | nano-amp beta multiplier with start-up, about 5 nA a branch |
 
-klara_gatehold is an addition to the plan's blocks: without it the power gates float up with their
-electrodes at start-up and the output never starts (see `doc/notes/start-up-gate-float.md`).
+klara_gatehold and klara_lowhold are additions to the plan's blocks. Without the gate hold the
+power gates float up with their electrodes at start-up and the output never starts (see
+`doc/notes/start-up-gate-float.md`); without its second clamp and the low-side level, range L
+does not start from 0 V at the low end of its span (see `doc/notes/range-l-low-end.md`).
 
 ## Layout
 
@@ -198,13 +201,14 @@ straight wires, from one script a block (`layout/power.tcl`, `layout/high_side.t
 `layout/low_side.tcl`, with `layout/common.tcl`). It follows the plan's floorplan, turned to
 fit: the power PMOS at the top with the gate hold beside it, the comparators and buffers in an
 n-well ring on out, and the NMOS switch at the bottom beside the low-side start-up level. Its
-area, klara_channel.area_um2, is 48,716 um2, over the plan's 150 by 150 um; the range L boost
-widened the high-side comparator's bottom row, and the start-up level's 20 MOhm resistor and
-16 by 16 um MIM raised the bottom row from 19 to 43 um. The resistor is one serpentine of the
-kit's generator, 46 segments of 58.455 um, which Magic extracts as the schematic's 2700 um. The
-MIM capacitors stand well inside their cells, so the channel's metal3 keeps the 1.2 um that a
-bottom plate needs. The high-side sinks sit in a two-dimensional common-centroid
-array with a dummy ring, the high-side common-gate pair in two mirrored n-wells, and every n+
+area, klara_channel.area_um2, is 49,398 um2, over the plan's 150 by 150 um; the range L boost
+widened the high-side comparator's bottom row, the start-up level's 20 MOhm resistor and
+16 by 16 um MIM raised the bottom row from 19 to 43 um, and the buffer's switch-on path, eight
+40/1 um fingers across its top, raised the buffer by 4.8 um. The resistor is one serpentine of
+the kit's generator, 46 segments of 58.455 um, which Magic extracts as the schematic's 2700 um.
+The MIM capacitors stand well inside their cells, so the channel's metal3 keeps the 1.2 um that
+a bottom plate needs. The high-side sinks sit in a two-dimensional common-centroid array with a
+dummy ring, the high-side common-gate pair in two mirrored n-wells, and every n+
 diffusion and n-well on in has its own p+ guard ring to gnd. Every port is labelled on metal in
 the top cell. `layout/merge_fingers.py` merges Magic's parallel fingers and drops its shorted
 dummies, keeping Magic's capacitance; the merged netlist still matches the schematic.
