@@ -209,6 +209,18 @@ proc power_gate_via {pad side} {
 # sense PMOS (n-well on in) inside a p+ ring to gnd, the weak sense NMOS and
 # the clamp, then the bias-off clamp, the 5/20 detect sink and the MIM; gnd,
 # hold and gate run below the row, out and nbias above it
+# one NMOS pair's sources joined at xm and dropped to the gnd track, wells tied
+proc power_gnd_pair {left left_sd right right_sd xm ygnd} {
+    lassign [power_mid [lindex [dict get $left sd] $left_sd]] sx sy
+    lassign [power_mid [lindex [dict get $right sd] $right_sd]] cx cy
+    klara_paint m1 $sx [expr {$sy - 0.15}] $xm [expr {$sy + 0.15}]
+    klara_paint m1 $xm [expr {$cy - 0.15}] $cx [expr {$cy + 0.15}]
+    klara_paint m1 [expr {$xm - 0.15}] [expr {$ygnd - 0.3}] [expr {$xm + 0.15}] [expr {max($sy, $cy) + 0.15}]
+    klara_tap_tie [klara_tap_side $left right]
+    klara_tap_tie [klara_tap_side $right left]
+    klara_via $xm $ygnd m1 m2 0.6 0.6
+}
+
 proc draw_klara_gatehold {} {
     load klara_gatehold
     set ygnd 1.0
@@ -250,24 +262,8 @@ proc draw_klara_gatehold {} {
     set h [expr {max($ytop, $ynbias) + 1.5}]
 
     # gnd: sources of both clamp pairs, guard rings, drops to the gnd track
-    lassign [power_mid [lindex [dict get $psn sd] 1]] sx sy
-    lassign [power_mid [lindex [dict get $pcl sd] 0]] cx cy
-    set xm [expr {($nx1 + $cx0) / 2.0}]
-    klara_paint m1 $sx [expr {$sy - 0.15}] $xm [expr {$sy + 0.15}]
-    klara_paint m1 $xm [expr {$cy - 0.15}] $cx [expr {$cy + 0.15}]
-    klara_paint m1 [expr {$xm - 0.15}] [expr {$ygnd - 0.3}] [expr {$xm + 0.15}] [expr {max($sy, $cy) + 0.15}]
-    klara_tap_tie [klara_tap_side $psn right]
-    klara_tap_tie [klara_tap_side $pcl left]
-    klara_via $xm $ygnd m1 m2 0.6 0.6
-    lassign [power_mid [lindex [dict get $pcb sd] 1]] sx sy
-    lassign [power_mid [lindex [dict get $pdn sd] 0]] cx cy
-    set xm [expr {($bx1 + $dx0) / 2.0}]
-    klara_paint m1 $sx [expr {$sy - 0.15}] $xm [expr {$sy + 0.15}]
-    klara_paint m1 $xm [expr {$cy - 0.15}] $cx [expr {$cy + 0.15}]
-    klara_paint m1 [expr {$xm - 0.15}] [expr {$ygnd - 0.3}] [expr {$xm + 0.15}] [expr {max($sy, $cy) + 0.15}]
-    klara_tap_tie [klara_tap_side $pcb right]
-    klara_tap_tie [klara_tap_side $pdn left]
-    klara_via $xm $ygnd m1 m2 0.6 0.6
+    power_gnd_pair $psn 1 $pcl 0 [expr {($nx1 + $cx0) / 2.0}] $ygnd
+    power_gnd_pair $pcb 1 $pdn 0 [expr {($bx1 + $dx0) / 2.0}] $ygnd
     set xr [expr {$rx0 + 1.5}]
     klara_paint m1 [expr {$xr - 0.25}] [expr {$ygnd - 0.3}] [expr {$xr + 0.25}] [expr {$y0 + 0.5}]
     klara_via $xr $ygnd m1 m2 0.6 0.6
