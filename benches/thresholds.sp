@@ -62,6 +62,9 @@ vn_5_5 dn_5_5 0 0.1
 xn_5_5 dn_5_5 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5
 vn_4_1 dn_4_1 0 0.1
 xn_4_1 dn_4_1 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+* low-side level's clip, gate hold's bias clamp
+vn_4_0p5 dn_4_0p5 0 0.1
+xn_4_0p5 dn_4_0p5 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 
 .control
 set num_threads=1
@@ -118,5 +121,7 @@ meas dc vgs_n_5_5 when i(vn_5_5)=-1e-07 cross=1
 echo "vt_n_5_5 = $&vgs_n_5_5"
 meas dc vgs_n_4_1 when i(vn_4_1)=-4e-07 cross=1
 echo "vt_n_4_1 = $&vgs_n_4_1"
+meas dc vgs_n_4_0p5 when i(vn_4_0p5)=-8e-07 cross=1
+echo "vt_n_4_0p5 = $&vgs_n_4_0p5"
 .endc
 .end
