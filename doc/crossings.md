@@ -8,35 +8,101 @@ log; only this text around them is written by hand.
 
 ## This version
 
-Both parts ran on this version, as two runs of `signoff sim benches/crossings.toml`: the rails
-(`switch_on` with `--at vdd=1.0,5.0` and `--at vpk_l=1.0,5.0` at tt, ss_cold, ff_hot, ss_hot and
-ff_cold), and the block benches (switch_on, drain, bias, startup and closure_time at ss_hot,
-ff_cold, ss_cold_passives_low and ff_hot_passives_high), no mismatch. The switch-on and bias
-benches run the leaves' schematics; the drain, startup and closure-time benches run the merged
-extraction of the drawn channel with the bias's schematic. The block run took 84 CPU minutes,
-one run at a time beside the mismatch record and the peak sweep. The rails tables come first,
-then the blocks.
+Both parts ran on this version, as the three runs of `signoff sim benches/crossings.toml` in
+`make crossings`: the block benches (switch_on, drain, bias, startup and closure_time at ss_hot,
+ff_cold, ss_cold_passives_low and ff_hot_passives_high) and the rails (`switch_on` with
+`--at vdd=1.0,5.0` and `--at vpk_l=1.0,5.0` at tt, ss_cold, ff_hot, ss_hot and ff_cold), no
+mismatch. The switch-on and bias benches run the leaves' schematics; the drain, startup and
+closure-time benches run the merged extraction of the drawn channel with the bias's schematic.
+The three runs took 3 minutes of wall time beside a whole CI run; the start-up bench now ends at
+the cycle that reaches 90%.
 
 What the blocks show: at every crossing corner the switch-on points lie between -27.5 and
-+25.1 mV, the idle drain is at most 65.4 nA (ff_hot_passives_high, range H), the bias reaches
-60.8 to 68.3% of its current at vfloor, range L starts in 4 to 8 cycles, and the closure time is
-3.6 to 12.7 us, under the 20 us of its row. Every figure is inside its row's bound.
++24.6 mV, the idle drain is at most 66.4 nA (ff_hot_passives_high, range H), the bias reaches
+60.8 to 68.4% of its current at vfloor, range L starts in 4 or 5 cycles, and the closure time is
+2.5 to 12.3 us, under the 20 us of its row. Every figure is inside its row's bound.
 
 What the rails show:
-- With the output at 1.0 V at ss_cold the high-side points are 40.9 mV (range H) and 41.9 mV
-  (range L), still just past the 40 mV bound of the spread rows (43.0 and 41.2 mV before). The
-  range L boost speeds the closure's end, not the switch-on at a 1.0 V rail. A lower static
-  point at range L reached 38.3 mV but left 4.2 sigma against a negative point at tt (note
-  "Reverse charge at the ends of the span and under mismatch").
-- No high-side switch opens more than 10 mV below the output: the lowest off point is -0.6 mV
-  (range L at 5.0 V, ff_cold). Range H at ss_cold and 1.0 V now opens at +11.7 mV (-52.1 mV
-  before).
-- With the output at 5.0 V, outside range L's span, range L's high-side point falls to -5.4 to
-  +3.5 mV (0.1 mV at ff_cold, -0.3 mV at ss_hot, -4.7 mV at tt, -5.4 mV at ff_hot). The boost
-  pair's 2 um sinks carry more current at the replica's drain voltage, near the rail, than at the
-  sense node's, so the 8 : 10 ratio shrinks as the rail rises. At range L's top, 2.5 V, the span
-  row's running state returns under 0.03%; range L must not run above its span.
-- The low side switches on at -19.1 to -28.7 mV everywhere and opens within 6 mV of zero.
+- With the output at 1.0 V at ss_cold the high-side points are 38.7 mV (range H) and 39.6 mV
+  (range L), inside the 40 mV bound of the spread rows (40.9 and 41.9 mV on the previous
+  version). The buffer's switch-on path of eight bias units turns the power gate on sooner at a
+  1.0 V rail.
+- No high-side switch opens below the output: the lowest off point is +0.86 mV (range L at
+  5.0 V, ff_cold).
+- With the output at 5.0 V, outside range L's span, range L's high-side point falls to -5.0 to
+  +3.5 mV (-5.0 mV at tt, -2.1 mV at ff_hot, -0.1 mV at ff_cold, +3.4 mV at ss_hot, +3.5 mV at
+  ss_cold), since the boost pair's 8 : 10 ratio shrinks as the rail rises. At range L's top,
+  2.5 V, the span row's running state returns under 0.03%; range L must not run above its span.
+- The low side switches on at -19.1 to -28.9 mV everywhere and opens within 6 mV of zero.
+
+switch_on:
+
+| Corner | hs_h_mv | hs_l_mv | ls_h_mv | ls_l_mv | hs_h_off_mv | hs_l_off_mv | ls_h_off_mv | ls_l_off_mv |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 23.026 | 15.79 | -27.226 | -20.66 | 26.051 | 16.894 | -1.3981 | -2.3842 |
+| ff_cold | 20.909 | 12.086 | -24.601 | -19.649 | 20.383 | 13.011 | -0.093226 | -1.0929 |
+| ss_cold_passives_low | 17.239 | 15.588 | -24.421 | -20.084 | 20.969 | 15.485 | 0.44481 | -0.56642 |
+| ff_hot_passives_high | 24.649 | 15.782 | -27.53 | -20.718 | 25.038 | 15.229 | -2.0943 | -2.9597 |
+| tt vdd=1.0 | 34.16 | 15.64 | -22.592 | -20.65 | 16.471 | 15.162 | -1.7064 | -1.4249 |
+| tt vdd=5.0 | 17.896 | 15.574 | -26.996 | -20.65 | 19.17 | 15.674 | -0.76394 | -1.5651 |
+| ss_cold vdd=1.0 | 38.746 | 16.372 | -26.148 | -22.482 | 11.536 | 16.615 | 2.3397 | 2.0063 |
+| ss_cold vdd=5.0 | 19.565 | 16.301 | -28.705 | -22.48 | 18.052 | 16.683 | 2.5671 | 2.0048 |
+| ff_hot vdd=1.0 | 33.036 | 14.305 | -20.017 | -19.119 | 33.563 | 14.864 | -5.941 | -4.9247 |
+| ff_hot vdd=5.0 | 17.481 | 14.167 | -25.265 | -19.119 | 19.078 | 14.925 | -4.6025 | -5.0367 |
+| ss_hot vdd=1.0 | 36.253 | 16.699 | -22.605 | -20.66 | 19.926 | 17.307 | -3.0358 | -2.4767 |
+| ss_hot vdd=5.0 | 21.566 | 16.908 | -28.139 | -20.66 | 23.015 | 17.403 | -1.8377 | -2.4407 |
+| ff_cold vdd=1.0 | 32.424 | 13.737 | -21.537 | -19.648 | 14.735 | 13.459 | -1.2432 | -1.2339 |
+| ff_cold vdd=5.0 | 14.3 | 11.565 | -24.974 | -19.648 | 17.035 | 12.488 | -0.45222 | -1.1827 |
+| tt vpk_l=1.0 | 23.042 | 22.021 | -26.338 | -22.537 | 22.581 | 22.776 | -0.39414 | -1.77 |
+| tt vpk_l=5.0 | 17.265 | -5.0419 | -26.335 | -27.123 | 22.517 | 2.3045 | -0.38069 | -0.81119 |
+| ss_cold vpk_l=1.0 | 15.075 | 39.581 | -27.885 | -26.031 | 22.7 | 42.51 | 3.128 | 2.34 |
+| ss_cold vpk_l=5.0 | 21.916 | 3.4675 | -27.836 | -28.942 | 23.019 | 2.0894 | 3.107 | 2.5577 |
+| ff_hot vpk_l=1.0 | 23.276 | 17.558 | -24.705 | -19.925 | 23.048 | 18.076 | -4.2053 | -5.9417 |
+| ff_hot vpk_l=5.0 | 21.441 | -2.07 | -24.704 | -25.332 | 23.301 | 0.86929 | -4.2274 | -4.5232 |
+| ss_hot vpk_l=1.0 | 25.734 | 21.549 | -27.186 | -22.548 | 24.117 | 22.188 | -1.4322 | -3.0372 |
+| ss_hot vpk_l=5.0 | 21.107 | 3.3936 | -27.274 | -28.178 | 26.09 | 3.6001 | -1.4559 | -1.8828 |
+| ff_cold vpk_l=1.0 | 21.104 | 21.863 | -24.52 | -21.52 | 20.497 | 22.607 | -0.11832 | -1.2507 |
+| ff_cold vpk_l=5.0 | 20.789 | -0.083509 | -24.533 | -25.13 | 17.025 | 0.86343 | -0.10654 | -0.48075 |
+
+drain:
+
+| Corner | drain_h_na | drain_l_na |
+|---|---|---|
+| ss_hot | 63.27 | 53.137 |
+| ff_cold | 60.55 | 50.791 |
+| ss_cold_passives_low | 60.884 | 50.218 |
+| ff_hot_passives_high | 66.355 | 57.111 |
+
+bias:
+
+| Corner | start_pct | static_na |
+|---|---|---|
+| ss_hot | 68.353 | 6.9526 |
+| ff_cold | 60.758 | 6.3739 |
+| ss_cold_passives_low | 64.213 | 6.3286 |
+| ff_hot_passives_high | 66.299 | 7.0304 |
+
+startup:
+
+| Corner | cycles_90 | final_v |
+|---|---|---|
+| ss_hot | 4 | 1.4448 |
+| ff_cold | 5 | 1.4502 |
+| ss_cold_passives_low | 5 | 1.4436 |
+| ff_hot_passives_high | 4 | 1.4586 |
+
+closure_time:
+
+| Corner | closure_us |
+|---|---|
+| ss_hot | 5.301 |
+| ff_cold | 5.847 |
+| ss_cold_passives_low | 12.323 |
+| ff_hot_passives_high | 2.547 |
+
+## The previous version
+
+The record of the previous version, before the start-up holds and the buffer's switch-on path:
 
 switch_on:
 
@@ -107,64 +173,3 @@ closure_time:
 | ff_cold | 6.882 |
 | ss_cold_passives_low | 12.72 |
 | ff_hot_passives_high | 3.597 |
-
-## The previous version
-
-The record of the previous version, before the range L boost and the low-side shields:
-
-switch_on:
-
-| Corner | hs_h_mv | hs_l_mv | ls_h_mv | ls_l_mv | hs_h_off_mv | hs_l_off_mv | ls_h_off_mv | ls_l_off_mv |
-|---|---|---|---|---|---|---|---|---|
-| ss_hot | 24.831 | 26.213 | -26.871 | -23.524 | 24.509 | 26.835 | -2.4169 | -2.3296 |
-| ff_cold | 19.586 | 24.133 | -22.008 | -21.144 | 18.061 | 24.777 | -1.4346 | -1.4717 |
-| ss_cold_passives_low | 20.532 | 24.436 | -22.903 | -22.663 | 20.285 | 1.5074 | -0.62011 | -0.49269 |
-| ff_hot_passives_high | 23.628 | 25.683 | -25.928 | -22.45 | 24.251 | 26.095 | -3.3457 | -2.8923 |
-| tt vdd=1.0 | 35.058 | 25.392 | -26.442 | -22.748 | 16.207 | 26.114 | -1.8548 | -1.4545 |
-| tt vdd=5.0 | 12.268 | 25.341 | -24.116 | -22.748 | 18.196 | 26.031 | -2.4112 | -1.4378 |
-| ss_cold vdd=1.0 | 43.035 | 28.081 | -30.584 | -25.477 | -52.067 | -2.606 | 2.9635 | 2.398 |
-| ss_cold vdd=5.0 | 17.64 | 28.099 | -25.72 | -25.47 | 16.488 | -2.5319 | 0.85188 | 2.4294 |
-| ff_hot vdd=1.0 | 33.219 | 22.061 | -22.978 | -20.706 | 23.104 | 22.342 | -6.6687 | -5.2961 |
-| ff_hot vdd=5.0 | 16.857 | 21.579 | -22.886 | -20.706 | 17.94 | 22.268 | -6.1882 | -5.3477 |
-| ss_hot vdd=1.0 | 36.752 | 26.269 | -26.407 | -23.524 | 19.788 | 27.057 | -3.2338 | -2.3367 |
-| ss_hot vdd=5.0 | 19.074 | 26.281 | -26.621 | -23.524 | 20.146 | 27.012 | -3.4033 | -2.4295 |
-| ff_cold vdd=1.0 | 33.399 | 24.317 | -25.356 | -21.146 | 14.403 | 24.826 | -1.6528 | -1.3891 |
-| ff_cold vdd=5.0 | 14.922 | 24.145 | -21.417 | -21.116 | 14.808 | 24.812 | -2.3994 | -1.4621 |
-| tt vpk_l=1.0 | 21.197 | 30.126 | -24.64 | -26.655 | 20.396 | 1.5065 | -1.4706 | -1.8537 |
-| tt vpk_l=5.0 | 19.51 | 12.71 | -24.619 | -24.388 | 21.042 | 11.46 | -1.4572 | -2.4049 |
-| ss_cold vpk_l=1.0 | 21.968 | 41.238 | -26.096 | -31.059 | 22.172 | -23.983 | 2.0108 | 2.9742 |
-| ss_cold vpk_l=5.0 | 22.384 | 11.273 | -26.094 | -26.491 | 21.905 | 15.358 | 2.0118 | 0.85429 |
-| ff_hot vpk_l=1.0 | 22.046 | 24.502 | -23.082 | -23.098 | 21.499 | 8.7646 | -5.4186 | -6.6641 |
-| ff_hot vpk_l=5.0 | 21.823 | 10.889 | -23.093 | -22.87 | 22.413 | -19.954 | -5.4621 | -6.1871 |
-| ss_hot vpk_l=1.0 | 23.101 | 29.828 | -26.84 | -26.524 | 24.948 | 4.1763 | -2.415 | -3.2313 |
-| ss_hot vpk_l=5.0 | 23.161 | 13.365 | -26.857 | -26.728 | 24.362 | 13.462 | -2.4277 | -3.4023 |
-| ff_cold vpk_l=1.0 | 20.056 | 29.449 | -21.933 | -25.467 | 19.632 | 0.641 | -1.455 | -1.6677 |
-| ff_cold vpk_l=5.0 | 20.026 | 10.516 | -21.939 | -21.689 | 19.444 | 10.172 | -1.5063 | -2.3995 |
-
-drain:
-
-| Corner | drain_h_na | drain_l_na |
-|---|---|---|
-| ss_hot | 63.517 | 53.367 |
-| ff_cold | 62.517 | 52.757 |
-| ss_cold_passives_low | 62.153 | 51.486 |
-| ff_hot_passives_high | 66.876 | 57.551 |
-
-bias:
-
-| Corner | start_pct | static_na |
-|---|---|---|
-| ss_hot | 68.332 | 6.9526 |
-| ff_cold | 60.792 | 6.3739 |
-| ss_cold_passives_low | 64.247 | 6.3286 |
-| ff_hot_passives_high | 66.281 | 7.0304 |
-
-startup:
-
-| Corner | cycles_90 | final_v |
-|---|---|---|
-| ss_hot | 4 | 1.3964 |
-| ff_cold | 6 | 1.412 |
-| ss_cold_passives_low | 10 | 1.4046 |
-| ff_hot_passives_high | 4 | 1.387 |
-
