@@ -52,15 +52,11 @@ run does not exist yet and stands in ``signoff/pending``.
      - Now: ``switch_on`` with 30 mismatch samples (four spread rows), and the wrong-sign
        probability from their sigma in the datasheet.
    * - R5
-     - Range L at a 1.0 V peak, ss, 0 C: the gate cannot go below ground, so the PMOS carries
-       about 5 uA where the window needs 52 uA.
+     - Range L at 1.0 V, ss, 0 C: gate no lower than ground.
      - major
-     - None within g5v0d10v5 devices gated from ground; the datasheet gives the measured floor
-       of range L for running and for start-up at each corner.
-     - Now: ``low_end`` (at_target, share_pct and cycles_90 of range L at 1.0, 1.1 and 1.2 V at
-       every corner); its rows fail at tt and ss_cold and stand in ``signoff/pending``. Outside
-       CI: ``make peaks`` (Peak sweep of range L) gives the running and start-up floors at each
-       corner, and the datasheet lists them.
+     - Start-up holds, buffer switch-on path; ss, 0 C: none running at 1.0 V, none starting
+       under 1.2 V.
+     - Now: ``low_end``, 1.0 to 1.2 V.
    * - R6
      - A light load lets the output rise past the gate rating (5.5 V at 490 kOhm at the 4 V
        drive).
@@ -224,7 +220,7 @@ the ends of each range's span. The findings and what covers them in this version
      - At ss, 0 C a 1.3 or 1.4 V peak started from 0 V stayed at 0.65 to 0.79 V.
      - minor
      - The faster range L control: the 1.3 and 1.4 V starts at ss, 0 C now reach 90% in 19 and
-       15 cycles; the datasheet gives the measured floors.
+       15 cycles.
      - Recorded outside CI: ``make peaks``.
    * - R28
      - A static RANGE-selected bias boost breaks the drain row at range L.

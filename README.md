@@ -31,94 +31,97 @@ extraction with parallel fingers merged; the block benches (switch_on, drain, bi
 leaves' schematics, with the drain and closure-time benches on the extracted channel too. Every
 figure in this table comes from the whole CI run of `make test` on this version (report in
 `build/signoff/klara/report.json`); the last column gives the previous version's CI run, before
-the range L boost. Range H is driven to a 4.0 V electrode peak and range L to 1.5 V, with a
-47 kOhm and 100 nF load; the span rows drive both ends and the middle of each span and give the
-worst of the three.
+the start-up holds and the buffer's switch-on path. Range H is driven to a 4.0 V electrode peak
+and range L to 1.5 V, with a 47 kOhm and 100 nF load; the span rows drive both ends and the middle
+of each span and give the worst of the three.
 
 | Row | Source | Limit | tt | ss_cold | ff_hot | Previous, tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|---|
 | function_tt: vcr, range H | extracted | at least 0.95 | 0.973 | | | 0.973 |
-| function: share_pct, range L | extracted | at least 90% | 99.8% | 99.8% | 99.7% | 99.7 / 99.8 / 99.6% |
-| eff_h: efficiency, range H | extracted | at least 90% | 98.14% | 98.47% | 97.56% | 98.35 / 98.55 / 97.94% |
-| eff_l: efficiency, range L | extracted | at least 75% | 97.21% | 97.27% | 96.95% | 96.88 / 96.87 / 96.86% |
-| eff_h_stretch (stretch) | extracted | at least 95% | 98.14% | | | 98.35% |
-| iq_h: control current, range H | extracted | at most 4 uA | 0.74 uA | | | 0.57 uA |
-| reverse_h | extracted | at most 2% | 0.012% | 0.012% | 0.012% | 0.06 / 0.08 / 0.05% (1) |
-| reverse_l | extracted | at most 2% | 0.013% | 0.011% | 0.016% | 0.46 / 0.21 / 0.65% (1) |
-| reverse_h_span: worst of 2.5, 3.5 and 5.0 V | extracted | at most 2% | 0.013% | 0.059% | 0.016% | 0.37 / 0.44 / 0.11% (1) |
-| reverse_l_span: worst of 1.0, 1.4 and 2.5 V | extracted | at most 2% | 0.022% | 0.018% | 0.023% | 0.08 / 0.09 / 0.28% (1) |
-| drain: idle drain at 4 V, worse range | extracted | at most 100 nA | | | 87.8 nA | 89.4 nA |
-| hs_on_spread_h: mean -/+ 3 sigma, 30 samples | schematic | -40 to 40 mV | +27.4 mV | | | +27.5 mV |
-| hs_on_spread_l | schematic | -40 to 40 mV | +22.4 mV | | | +31.7 mV |
-| ls_on_spread_h | schematic | -40 to 40 mV | -31.9 mV | | | -32.6 mV |
-| ls_on_spread_l | schematic | -40 to 40 mV | -27.1 mV | | | -28.8 mV |
-| startup: cycles to 90%, range L | extracted | at most 20 | 5 | 8 | 4 | 5 / 12 / 4 |
-| bias_start: bias current at vfloor | schematic | at least 50% | 64.9% | 64.7% | 66.3% | 64.9 / 64.7 / 66.3% |
-| closure_time_l: project row, range L closure at a 1.2 V output | extracted | at most 20 us | 7.4 us | 16.6 us | 2.8 us | 31.1 / 62.4 / 10.6 us (2) |
-| klara_channel eff_h (its own row) | extracted | at least 90% | 98.14% | | | 98.35% |
-| model_agreement: model against transistors, worse range | model, extracted | at most 2 points | 0.19 | 0.33 | 0.40 | 0.30 / 0.06 / 0.81 |
-| ripple_stretch: no output capacitor (stretch) | model | at most 40% | 46.2% | | | 41.3% |
+| function: share_pct, range L | extracted | at least 90% | 99.8% | 99.8% | 99.3% | 99.8 / 99.8 / 99.7% |
+| eff_h: efficiency, range H | extracted | at least 90% | 97.85% | 98.19% | 97.25% | 98.14 / 98.47 / 97.56% |
+| eff_l: efficiency, range L | extracted | at least 75% | 97.12% | 97.26% | 96.81% | 97.21 / 97.27 / 96.95% |
+| eff_h_stretch (stretch) | extracted | at least 95% | 97.85% | | | 98.14% |
+| iq_h: control current, range H | extracted | at most 4 uA | 0.97 uA | | | 0.74 uA |
+| reverse_h | extracted | at most 2% | 0.012% | 0.457% | 0.012% | 0.012 / 0.012 / 0.012% |
+| reverse_l | extracted | at most 2% | 0.013% | 0.010% | 0.019% | 0.013 / 0.011 / 0.016% |
+| reverse_h_span: worst of 2.5, 3.5 and 5.0 V | extracted | at most 2% | 0.014% | 0.138% | 0.015% | 0.013 / 0.059 / 0.016% |
+| reverse_l_span: worst of 1.0, 1.4 and 2.5 V | extracted | at most 2% | 0.026% | 0.056% | 0.026% | 0.022 / 0.018 / 0.023% |
+| drain: idle drain at 4 V, worse range | extracted | at most 100 nA | | | 88.8 nA | 87.8 nA |
+| hs_on_spread_h: mean -/+ 3 sigma, 30 samples | schematic | -40 to 40 mV | +29.0 mV | | | +27.4 mV |
+| hs_on_spread_l | schematic | -40 to 40 mV | +22.2 mV | | | +22.4 mV |
+| ls_on_spread_h | schematic | -40 to 40 mV | -33.9 mV | | | -31.9 mV |
+| ls_on_spread_l | schematic | -40 to 40 mV | -27.7 mV | | | -27.1 mV |
+| startup: cycles to 90%, range L | extracted | at most 20 | 5 | 5 | 4 | 5 / 8 / 4 |
+| bias_start: bias current at vfloor | schematic | at least 50% | 64.9% | 64.4% | 66.4% | 64.9 / 64.7 / 66.3% |
+| closure_time_l: project row, range L closure at a 1.2 V output | extracted | at most 20 us | 6.4 us | 16.5 us | 2.0 us | 7.4 / 16.6 / 2.8 us |
+| low_end_at_target: worst of 1.0, 1.07, 1.1 and 1.2 V | extracted | at least 1 | 1 | 0 (1.0 V) | 1 | 0 / 0 / 1 (1.0, 1.1, 1.2 V) |
+| low_end_share: worst measured | extracted | at least 90% | 99.46% | 99.68% | 99.09% | 99.78 / 99.62 / 99.74% |
+| low_end_start: worst, cycles from 0 V | extracted | at most 40 | 34 | 41 (1.0, 1.07, 1.1 V) | 6 | 41 / 41 / 6 |
+| klara_channel eff_h (its own row) | extracted | at least 90% | 97.85% | | | 98.14% |
+| model_agreement: model against transistors, worse range | model, extracted | at most 2 points | 0.17 | 0.30 | 0.23 | 0.19 / 0.33 / 0.40 |
+| ripple_stretch: no output capacitor (stretch) | model | at most 40% | 45.3% | | | 46.2% |
 
-(1) The previous version's reverse charge was taken sample by sample, which counted the
-trapezoidal method's step-to-step ringing of the input current (note "Reverse charge from the
-integration's ringing"); on the same circuit the charge per step reads 0.011% (range H) and
-0.007% (range L) at tt. Its span rows drove the two ends only.
+The spread rows give the end nearer its bound. The start-up holds and the buffer's switch-on path
+leave every row of the previous version met at every corner, and cost range H 0.3 points of
+efficiency and 0.23 uA of control current. At ss_cold range H now returns 0.457% reverse charge at
+the 4 V peak (0.012% before) and 0.138% at the worst span point, and range L 0.143% at its 1.2 V
+low_end point, all inside the 2% bound; the cause was not traced. Every other reverse-charge
+figure of the run is under 0.06%. The low_end rows fail at ss_cold and stand in `signoff/pending`
+(Low end of range L, below). The model rows and the model bench's goals are in "Loss and error
+model" (`doc/model.md`); two goals are still missed and stand in `signoff/pending`. The datasheet
+(`doc/datasheet.md`) gives every row with its source.
 
-(2) The closure-time bench came with this version; the previous version's figures are from the
-same bench run on its extracted channel (note "Range L's closure begun at the current's zero").
+"Crossings" (`make crossings`) and "Mismatch record" (`make mismatch`) ran on this version; "Peak
+sweep" (`make peaks`) ran on the previous version, before the start-up holds and the buffer's
+switch-on path, and was not run again. All three run the merged extraction of the drawn channel
+where they run the channel. Their worst figures:
 
-The spread rows give the end nearer its bound. Range L's closures now end within 20 us of the
-current's zero at every corner (closure_time_l, note "Range L's closure begun at the current's
-zero"), and every reverse-charge figure of the run is under 0.1%. The boost costs range H
-a little: its efficiency falls by 0.1 to 0.4 points and its control current rises from 0.57 to
-0.74 uA, from the 8 um stacks of the gate buffer that the closure time at ss_cold needs (note
-"Reverse charge at the ends of the span and under mismatch"). The model rows and the model
-bench's goals are in "Loss and error model" (`doc/model.md`); two goals are still missed and
-stand in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives every row with its source.
+| Record | Version | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| crossings, high-side switch-on point with the output at 1.0 V, range H / range L | this | 34.2 / 22.0 mV | 38.7 / 39.6 mV | 33.0 / 17.6 mV |
+| mismatch, reverse charge of the worst of 8 samples, range H / range L | this | | 0.87 / 0.048% | 0.014 / 0.024% |
+| peak sweep, reverse charge of any running state, both spans | previous | 0.023% | 0.018% | 0.024% |
+| peak sweep, range L floor running / from 0 V | previous | 1.1 / 1.1 V | 1.2 / 1.3 V | 1.0 / 1.0 V |
 
-The records outside CI ran on this version: "Peak sweep" (`make peaks`), "Mismatch record"
-(`make mismatch`) and "Crossings" (`make crossings`), all on the merged extraction of the drawn
-channel where they run the channel. Their worst figures:
-
-| Record | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| peak sweep, reverse charge of any running state, both spans | 0.023% | 0.018% | 0.024% |
-| peak sweep, range L floor running / from 0 V | 1.1 / 1.1 V | 1.2 / 1.3 V | 1.0 / 1.0 V |
-| mismatch, reverse charge of the worst of 8 samples, range H / range L | | 1.44 / 0.068% | 0.013 / 0.022% |
-| crossings, high-side switch-on point with the output at 1.0 V, range H / range L | 34.9 / 22.7 mV | 40.9 / 41.9 mV | 33.6 / 18.0 mV |
-
-The only case of the peak sweep over 1% is ss_cold at 1.0 V (1.77%), where the control does not
-run and the output had not settled. The high-side points at ss_cold with the output at 1.0 V
-miss the 40 mV of the spread rows and stand in `signoff/pending`; every other crossing figure is
-inside its row's bound, and no high-side switch opens more than 10 mV below the output.
+Every crossing and mismatch figure is inside its row's bound, and no high-side switch opens below
+the output. The low_end rows below take the place of the peak sweep's range L floors on this
+version.
 
 ### Low end of range L
 
-The low_end rows judge range L at peaks of 1.0, 1.1 and 1.2 V (their `at` key), one run of
-`benches/peaks.py --hot --no-stand-in --start-cycles 40` at each corner and peak serving all
-three. The trim starts hot, as the span bench's does, and only a settled run within 1% of the
-target counts (at_target); no state above the target stands in. share_pct is that run's, and
-cycles_90 the first cycle whose mean reaches 90% of that run's output in a start from 0 V at the
-same drive, a run that ends at that cycle or after 40. Where no running state sits at the target,
-share_pct is not printed and cycles_90 reads 41. From `signoff sim signoff/klara.toml low_end`
-at each corner on this version, outside the whole CI run above; the CPU time is the case's
-ngspice runs:
+The low_end rows judge range L at peaks of 1.0, 1.07, 1.1 and 1.2 V (their `at` key); 1.07 V is
+the peak whose running output at ss_cold is 1.0 V, the bottom of the specification's output
+range. One run of `benches/peaks.py --hot --no-stand-in --start-cycles 40` at each corner and
+peak serves all three rows. The trim starts hot, as the span bench's does, and only a settled run
+within 1% of the target counts (at_target); no state above the target stands in. share_pct is
+that run's, and cycles_90 the first cycle whose mean reaches 90% of that run's output in a start
+from 0 V at the same drive, a run that ends at that cycle or after 40. Where no running state
+sits at the target, share_pct is not printed and cycles_90 reads 41. From the whole CI run of
+this version, extracted; the CPU time is the case's ngspice runs:
 
-| Corner | Peak | at_target | share_pct | cycles_90 | CPU |
+| Corner | Peak | at_target (peak, output) | share_pct | cycles_90 | CPU |
 |---|---|---|---|---|---|
-| tt | 1.0 V | 0 (running peaks from 1.040 V) | not measured | 41 | 178 s |
-| tt | 1.1 V | 1 | 99.89% | 16 | 156 s |
-| tt | 1.2 V | 1 | 99.78% | 7 | 152 s |
-| ss_cold | 1.0 V | 0 (running peaks from 1.145 V) | not measured | 41 | 120 s |
-| ss_cold | 1.1 V | 0 (running peaks from 1.143 V) | not measured | 41 | 157 s |
-| ss_cold | 1.2 V | 1 | 99.62% | 41 (0.42 V after 40 cycles) | 226 s |
-| ff_hot | 1.0 V | 1 | 99.82% | 6 | 163 s |
-| ff_hot | 1.1 V | 1 | 99.74% | 5 | 298 s |
-| ff_hot | 1.2 V | 1 | 99.82% | 4 | 200 s |
+| tt | 1.0 V | 1 (0.997, 0.941 V) | 99.79% | 34 | 191 s |
+| tt | 1.07 V | 1 (1.065, 1.015 V) | 99.90% | 9 | 112 s |
+| tt | 1.1 V | 1 (1.101, 1.053 V) | 99.46% | 8 | 127 s |
+| tt | 1.2 V | 1 (1.192, 1.143 V) | 99.61% | 6 | 147 s |
+| ss_cold | 1.0 V | 0 (lowest running peak 1.033 V) | not measured | 41 | 107 s |
+| ss_cold | 1.07 V | 1 (1.069, 1.004 V) | 99.68% | 41 (0.469 V after 40 cycles) | 252 s |
+| ss_cold | 1.1 V | 1 (1.106, 1.047 V) | 99.94% | 41 (0.550 V after 40 cycles) | 221 s |
+| ss_cold | 1.2 V | 1 (1.210, 1.155 V) | 99.76% | 8 | 227 s |
+| ff_hot | 1.0 V | 1 (0.990, 0.947 V) | 99.82% | 6 | 181 s |
+| ff_hot | 1.07 V | 1 (1.068, 1.025 V) | 99.63% | 5 | 315 s |
+| ff_hot | 1.1 V | 1 (1.092, 1.049 V) | 99.09% | 5 | 226 s |
+| ff_hot | 1.2 V | 1 (1.200, 1.158 V) | 99.77% | 4 | 360 s |
 
-The rows fail at tt and ss_cold and stand in `signoff/pending`. At ss_cold and 1.2 V range L
-runs from a charged output but not from 0 V, where the output stays under 0.43 V for 40 cycles
-against 1.13 V running; its running state there returns 0.64% reverse charge.
+Range L runs at every peak and corner but ss_cold 1.0 V, and starts from 0 V at every peak at tt
+and ff_hot. At ss_cold and 1.0 V the lowest running peak is 1.033 V, at 52.1 uA with the output
+at 0.86 V, and weaker drives drop out; a 1.0 V peak leaves the output under 1.0 V at every
+corner. At ss_cold the starts at 1.07 and 1.1 V stall in the passive state, and 1.2 V starts in
+8 cycles. These misses stand in `signoff/pending`, with their cause and attempts in the note
+"Range L at the low end of its span". The start at tt and 1.0 V rests near 0.52 V from cycle 13
+to cycle 24 before the control takes over, and reaches 90% in cycle 34.
 
 ### Idle drain by part
 
@@ -130,7 +133,7 @@ ammeter. The drain row above is on the extracted channel.
 |---|---|
 | bias | 9.5 nA |
 | four high-side comparators | 29.3 nA |
-| four high-side buffers | 1.5 nA |
+| four high-side buffers | 2.5 nA |
 | four low-side comparators | 45.9 nA |
 | four low-side buffers | 0.7 nA |
 | switch, well and junction leakage | 0.4 nA |
@@ -216,30 +219,25 @@ dummies, keeping Magic's capacitance; the merged netlist still matches the schem
 ## CI time
 
 The last whole CI run (`bash .ci/run` on a clean clone of this version, with an empty HOME) took
-40.9 minutes of wall time and 186 CPU minutes on 8 cores, over the plan's 30 minutes and 150 CPU
-minutes; the previous version's took 24.4 minutes. The command benches' ngspice runs, summed from
-their logs, took 9,930 CPU seconds (166 CPU minutes), about 60% of it in range L benches. A
-range L cycle costs up to 60 CPU s since the range L boost, which makes up to 33 high-side
-closures a window (at most 8 in the previous version's peak sweep):
+44.0 minutes of wall time and 227 CPU minutes on 8 cores, over the plan's 30 minutes and 150 CPU
+minutes; the previous version's took 40.9 minutes and 186 CPU minutes. The command benches'
+ngspice runs, summed from their logs, took 12,166 CPU seconds (203 CPU minutes), 2,466 of them in
+the low_end bench's twelve cases (Low end of range L, above):
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| startup | 960 s | 618 s | 1,540 s |
-| span_l | 641 s | 405 s | 492 s |
-| span_h | 492 s | 394 s | 560 s |
-| model (transistor runs and block fits) | 529 s | 410 s | 678 s |
-| efficiency_l | 403 s | 270 s | 571 s |
-| efficiency_h | 302 s | 265 s | 395 s |
+| model (transistor runs and block fits) | 665 s | 523 s | 884 s |
+| startup | 536 s | 344 s | 857 s |
+| span_l | 490 s | 659 s | 708 s |
+| span_h | 514 s | 413 s | 660 s |
+| efficiency_l | 470 s | 300 s | 734 s |
+| efficiency_h | 286 s | 259 s | 398 s |
 
-Five runs take more than 10 CPU minutes: startup at all three corners, span_l at tt and the model
-at ff_hot. startup at ff_hot, at 25.7 minutes on one core, is the wall time's floor and lies
-near signoff's 30-minute limit for one run; it trims for 10 cycles and then runs all 22 start-up
-cycles although the output reaches 90% in the fourth. The miss stands in `signoff/pending`. The
-span trims no longer start in the half-working state of range L's floor (span_l at tt took
-1,110 to 1,323 CPU s before). The deck benches take a few seconds a run and the drawn channel's
-configuration about 5 minutes. The low_end bench came after that run; its nine cases took
-1,650 CPU s of ngspice, each under 300 s. On 2 cores the same CPU time would come to about 95 minutes of
-wall time; that was not run.
+Seven runs take more than 10 CPU minutes, five of them at ff_hot, where range L's transistors make
+24 high-side closures a window (model bench). The start-up bench now ends at the first cycle whose
+mean reaches 90% (startup at ff_hot took 1,540 CPU s before). The deck benches take a few seconds
+a run and the drawn channel's configuration about 5 minutes. The miss stands in `signoff/pending`.
+On 2 cores the same CPU time would come to about 115 minutes of wall time; that was not run.
 
 ## Documents
 

@@ -7,7 +7,8 @@ its comparators, buffers and bias run from the output through vctl. Each electro
 PMOS to the output, gated by a common-gate comparator that compares the electrode with the
 output, and a low-side NMOS to ground gated by a second comparator, so the rectifier conducts
 only from the highest electrode and clamps each electrode at ground in its negative half. Until
-the output passes about 0.8 V the power gates rest at ground and the switches conduct passively.
+the bias runs, start-up holds keep the power gates at ground and the low-side gates just under an
+NMOS threshold, and the switches conduct passively.
 
 Every figure below names its source. "Extracted" is the merged extraction of the drawn channel in
 the four-channel bench, "schematic" the leaf netlists, and "model" the loss and error model
@@ -42,17 +43,16 @@ a clamp outside KLARA must hold it down.
 | Parameter | Range H | Range L |
 |---|---|---|
 | electrode peak, span | 2.5 to 5.0 V | 1.0 to 2.5 V |
-| lowest peak that runs at its target, extracted, tt / ss_cold / ff_hot | | 1.1 / 1.2 / 1.0 V |
-| lowest peak that starts from 0 V within 20 cycles, extracted, tt / ss_cold / ff_hot | | 1.1 / 1.3 / 1.0 V |
-| smallest load for out under 5.5 V, model, tt / ss_cold / ff_hot | 4.11 / 3.94 / 7.46 MOhm at the 4 V drive, 80.8 / 81.6 / 81.2 kOhm at the 5 V drive | none needed at the 1.5 V drive (2.1 V unloaded) |
+| smallest load for out under 5.5 V, model, tt / ss_cold / ff_hot | 5.23 / 3.15 / 1.55 MOhm at the 4 V drive, 81.3 / 81.4 / 81.8 kOhm at the 5 V drive | none needed at the 1.5 V drive (2.1 V unloaded) |
 
-The floors come from the peak sweep on this version (Peak sweep), which drives range L from 1.0
-to 1.6 V in 0.1 V steps at each corner; before the range L boost they were 1.2 / 1.3 / 1.0 V
-(running) and 1.2 / 1.5 / 1.1 V (start-up). At ss_cold the 1.3 V start now reaches 90% in
-19 cycles and the 1.4 V start in 15. Below its
-floor range L still settles, in a passive state or in a running state above the target peak. The
-smallest loads come from `make load-sweep` on this version's model fit, at the electrode
-current that gives each peak at 47 kOhm.
+Range L runs at its target peak and starts from a discharged output within 40 input cycles at
+peaks of 1.0, 1.07, 1.1 and 1.2 V at tt and ff_hot (low_end rows, extracted, CI run of this
+version). At ss_cold range L fails at the low end of its span: it holds no running state at a 1.0
+V peak (the lowest running peak is 1.033 V, at 52.1 uA), and from a discharged output it does not
+start below a 1.2 V peak, staying passive near 0.47 V at 1.07 V and 0.55 V at 1.1 V for 40
+cycles. At 1.2 V and at the 1.5 V of the start-up row it runs and starts at every corner. Both
+misses stand in `signoff/pending`. The smallest loads come from `make load-sweep` on this
+version's model fit, at the electrode current that gives each peak at 47 kOhm.
 
 ## Characteristics
 
@@ -60,63 +60,65 @@ From the whole CI run of this version (`bash .ci/run` on a clean clone; `build/s
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| efficiency, range H, 4 V peak | at least 90% | 98.14% | 98.47% | 97.56% | extracted |
-| efficiency, range L, 1.5 V peak | at least 75% | 97.21% | 97.27% | 96.95% | extracted |
+| efficiency, range H, 4 V peak | at least 90% | 97.85% | 98.19% | 97.25% | extracted |
+| efficiency, range L, 1.5 V peak | at least 75% | 97.12% | 97.26% | 96.81% | extracted |
 | output over peak (vcr), range H | at least 0.95, tt | 0.973 | | | extracted |
-| weakest channel's driven share, range L | at least 90% | 99.8% | 99.8% | 99.7% | extracted |
-| control current, range H, 4 V peak | at most 4 uA, tt | 0.74 uA | | | extracted |
-| reverse charge, range H, 4 V peak | at most 2% | 0.012% | 0.012% | 0.012% | extracted |
-| reverse charge, range L, 1.5 V peak | at most 2% | 0.013% | 0.011% | 0.016% | extracted |
-| reverse charge, range H span (2.5, 3.5, 5.0 V), worst | at most 2% | 0.013% | 0.059% | 0.016% | extracted |
-| reverse charge, range L span (1.0, 1.4, 2.5 V), worst | at most 2% | 0.022% | 0.018% | 0.023% | extracted |
-| idle drain, inputs at 0 V, out at 4 V | at most 100 nA, ff_hot | | | 87.8 nA | extracted |
-| high-side switch-on point, range H, mean -/+ 3 sigma | -40 to 40 mV | 15.7 to 27.4 mV | | | schematic |
-| high-side switch-on point, range L | -40 to 40 mV | 8.1 to 22.4 mV | | | schematic |
-| low-side switch-on point, range H | -40 to 40 mV | -31.9 to -18.4 mV | | | schematic |
-| low-side switch-on point, range L | -40 to 40 mV | -27.1 to -13.0 mV | | | schematic |
-| start-up to 90%, range L, 1.5 V peak | at most 20 cycles | 5 | 8 | 4 | extracted |
-| bias 1 ms after a ramp to vfloor | at least 50% | 64.9% | 64.7% | 66.3% | schematic |
-| range L closure after the current's zero, 1.2 V output (project row) | at most 20 us | 7.4 us | 16.6 us | 2.8 us | extracted |
-| model efficiency against transistors, worse range | at most 2 points | 0.19 | 0.33 | 0.40 | model and extracted |
-| ripple with no output capacitor, range H (stretch) | at most 40%, tt | 46.2% | | | model |
-| efficiency, range H, tt (stretch) | at least 95% | 98.14% | | | extracted |
+| weakest channel's driven share, range L | at least 90% | 99.8% | 99.8% | 99.3% | extracted |
+| control current, range H, 4 V peak | at most 4 uA, tt | 0.97 uA | | | extracted |
+| reverse charge, range H, 4 V peak | at most 2% | 0.012% | 0.457% | 0.012% | extracted |
+| reverse charge, range L, 1.5 V peak | at most 2% | 0.013% | 0.010% | 0.019% | extracted |
+| reverse charge, range H span (2.5, 3.5, 5.0 V), worst | at most 2% | 0.014% | 0.138% | 0.015% | extracted |
+| reverse charge, range L span (1.0, 1.4, 2.5 V), worst | at most 2% | 0.026% | 0.056% | 0.026% | extracted |
+| idle drain, inputs at 0 V, out at 4 V | at most 100 nA, ff_hot | | | 88.8 nA | extracted |
+| high-side switch-on point, range H, mean -/+ 3 sigma | -40 to 40 mV | 13.2 to 29.0 mV | | | schematic |
+| high-side switch-on point, range L | -40 to 40 mV | 6.5 to 22.2 mV | | | schematic |
+| low-side switch-on point, range H | -40 to 40 mV | -33.9 to -18.6 mV | | | schematic |
+| low-side switch-on point, range L | -40 to 40 mV | -27.7 to -14.8 mV | | | schematic |
+| start-up to 90%, range L, 1.5 V peak | at most 20 cycles | 5 | 5 | 4 | extracted |
+| range L at its low end, 1.0 / 1.07 / 1.1 / 1.2 V peak: runs at the target | at every peak | yes | no / yes / yes / yes | yes | extracted |
+| range L at its low end: start-up to 90% from 0 V, 1.0 / 1.07 / 1.1 / 1.2 V peak | at most 40 cycles | 34 / 9 / 8 / 6 | none / none / none / 8 | 6 / 5 / 5 / 4 | extracted |
+| bias 1 ms after a ramp to vfloor | at least 50% | 64.9% | 64.4% | 66.4% | schematic |
+| range L closure after the current's zero, 1.2 V output (project row) | at most 20 us | 6.4 us | 16.5 us | 2.0 us | extracted |
+| model efficiency against transistors, worse range | at most 2 points | 0.17 | 0.30 | 0.23 | model and extracted |
+| ripple with no output capacitor, range H (stretch) | at most 40%, tt | 45.3% | | | model |
+| efficiency, range H, tt (stretch) | at least 95% | 97.85% | | | extracted |
 
-The stretch ripple row is missed by 6.2 points. At its 1.0 V end the range L span row finds no
-steady state at exactly 1.0 V at tt and gives the lowest settled state above it (1.040 V,
-running); at ss_cold the 1.0 V point settles in the passive state (output 0.36 V), where the
-control does not run (R5).
+The stretch ripple row is missed by 5.3 points, and range L's low end at ss_cold (above). Where
+range L runs at its low end, the weakest channel's driven share is 99.09% or more. At its 1.0 V
+end the range L span row settles at the target at tt and ff_hot (0.999 and 0.997 V, running); at
+ss_cold it finds no running state there and gives the lowest settled state above it, passive at
+a 1.016 V peak with the output at 0.38 V (R5).
 
 ## Switch-on points
 
 The 30 mismatch samples of `switch_on` (schematic, tt, 0.2 mV/us ramp) give each point's mean and
 sigma. Taking the point as Gaussian, the chance that a comparator switches on with the wrong sign
 is the normal tail beyond the mean over sigma. Thirty samples fix sigma to about 13%, so these
-are estimates. The figures are from the CI run of this version. Range L's high-side point sits
-10 mV lower than before the boost (+25.2 mV), since the boost pair's 8 : 10 is on near the switch-on
-point; its wrong-sign chance is still about 1e-10.
+are estimates. The figures are from the CI run of this version; on the previous version, before
+the buffer's switch-on path, the sigmas were 1.95, 2.39, 2.24 and 2.35 mV in the order below.
 
 | Comparator | Mean | Sigma | Mean over sigma | Wrong-sign chance |
 |---|---|---|---|---|
-| high side, range H | +21.5 mV | 1.95 mV | 11.0 | 1.5e-28 |
-| high side, range L | +15.2 mV | 2.39 mV | 6.4 | 9.8e-11 |
-| low side, range H | -25.1 mV | 2.24 mV | 11.2 | 1.5e-29 |
-| low side, range L | -20.1 mV | 2.35 mV | 8.5 | 6.2e-18 |
+| high side, range H | +21.1 mV | 2.63 mV | 8.0 | 6.1e-16 |
+| high side, range L | +14.4 mV | 2.61 mV | 5.5 | 1.8e-8 |
+| low side, range H | -26.2 mV | 2.55 mV | 10.3 | 4.7e-25 |
+| low side, range L | -21.3 mV | 2.14 mV | 9.9 | 1.8e-23 |
 
 At the operating slope the switch closes past its static point, since the comparator and buffer
 take time to respond. The model bench fits the point on the extracted channel at 0.2, 4 and
 11 mV/us, at rails of 2.5 and 5.0 V (range H) and 1.4 and 2.5 V (range L), and prints it at 4.0 V
 and 11 mV/us for range H and at 1.5 V and 4 mV/us for range L, with the on-time of one closure
-(`signoff sim` of `model` at each corner on this version). The delay is the distance past the
+(the model bench in the CI run of this version). The delay is the distance past the
 static point over the slope. A high-side closure begun at the current's zero, on a slow input,
-lasts 2.7 / 3.3 / 2.5 us at range H and 3.7 / 7.5 / 1.7 us at range L (tt / ss_cold / ff_hot,
+lasts 2.6 / 2.9 / 2.5 us at range H and 2.8 / 6.7 / 1.1 us at range L (tt / ss_cold / ff_hot,
 `_zero_on_time_us`); the closure-time row gives the same at a 1.2 V output on the whole IP.
 
 | Comparator | Slope | Point, tt / ss_cold / ff_hot | Delay, tt / ss_cold / ff_hot | On-time, tt / ss_cold / ff_hot |
 |---|---|---|---|---|
-| high side, range H | 11 mV/us | +137 / +143 / +129 mV | 10.1 / 10.6 / 9.4 us | 20 / 26 / 13 us |
-| high side, range L | 4 mV/us | +52 / +59 / +46 mV | 8.6 / 9.9 / 7.3 us | 5.2 / 10.2 / 2.3 us |
-| low side, range H | 11 mV/us | -156 / -165 / -144 mV | 11.1 / 11.8 / 10.2 us | 84 / 117 / 60 us |
-| low side, range L | 4 mV/us | -85 / -95 / -73 mV | 14.4 / 16.4 / 12.2 us | 101 / 210 / 42 us |
+| high side, range H | 11 mV/us | +137 / +144 / +130 mV | 10.1 / 10.7 / 9.4 us | 21 / 29 / 14 us |
+| high side, range L | 4 mV/us | +51 / +57 / +45 mV | 8.3 / 9.6 / 7.0 us | 4.6 / 9.9 / 1.6 us |
+| low side, range H | 11 mV/us | -159 / -169 / -147 mV | 11.3 / 12.1 / 10.4 us | 56 / 74 / 39 us |
+| low side, range L | 4 mV/us | -85 / -96 / -73 mV | 14.5 / 16.5 / 12.2 us | 99 / 205 / 42 us |
 
 The input-referred noise of each point from `.noise` is 9 to 35 uV rms at every corner, and on a
 0.2 mV/us edge the estimated chance of an extra closure is 0.03 to 0.11 for the high side and 0.08
@@ -132,7 +134,7 @@ With all inputs at 0 V and the output held at 4 V, at ff_hot, range H (`signoff 
 |---|---|
 | bias | 9.5 nA |
 | four high-side comparators | 29.3 nA |
-| four high-side buffers | 1.5 nA |
+| four high-side buffers | 2.5 nA |
 | four low-side comparators | 45.9 nA |
 | four low-side buffers | 0.7 nA |
 | switch, well and junction leakage | 0.4 nA |
@@ -143,24 +145,28 @@ current at every corner (note "Low-side comparators at a 5 V output").
 
 ## Area
 
-One channel is drawn: 48,716 um2 (klara_channel.area_um2 from the lvs check of `signoff run
-signoff/klara_channel.toml` on this drawing), with the power PMOS at the top, the comparators
-and buffers in an n-well ring on out, and the low-side NMOS at the bottom. The low-side start-up
-level, its 20 MOhm resistor and 16 by 16 um MIM beside the NMOS, added 3,448 um2 to the 45,268
-um2 of the previous version.
+One channel is drawn: 49,398 um2 (klara_channel.area_um2 from the lvs check of `signoff run
+signoff/klara_channel.toml` in the CI run of this version), with the power PMOS at the top, the
+comparators and buffers in an n-well ring on out, and the low-side NMOS at the bottom. The
+start-up holds and the buffer's switch-on path added 4,130 um2 to the 45,268 um2 of the previous
+version; most of it is the low-side start-up level, its 20 MOhm resistor and 16 by 16 um MIM
+beside the NMOS.
 
 ![klara_channel layout](plots/klara_channel_layout.png)
 
 ## Curves
 
 The model records below (`make efficiency-peak`, `make load-sweep`, `make imbalance`,
-`make vibration`) were run on this version's model fit, with the range L boost; `make datasheet`
-drew the plots from them and from the CI run's start-up at ss_cold.
+`make vibration`) were run on this version's model fit; `make datasheet` drew the plots from them
+and from the CI run's start-up at ss_cold.
 
 Efficiency against peak, both ranges: the model at each corner (`make efficiency-peak`) with the
-extracted runs as points (range H at 4 V from the sign-off run, both spans' running states at
-their target from the peak sweep). The model's range L curve at ss_cold falls to 44% at 1.0 V,
-where the transistors do not run.
+extracted runs as points: range H at 4 V from the CI run and range L from 1.0 to 1.2 V from its
+low_end rows, of this version, and the rest of both spans' running states at their target from
+the peak sweep of the previous version, which sit up to 0.3 points above this version at range H.
+The model's range L curve at ss_cold falls to 44% at 1.0 V, where the transistors do not run. At
+ss_cold the model's drive search missed range L's 1.4 and 2.4 V points (last peaks 1.398 and
+2.396 V after 12 runs each), which the plot leaves out.
 
 ![efficiency against peak](plots/efficiency_peak.png)
 
@@ -174,21 +180,22 @@ output a little high.
 
 Ripple and efficiency against electrode imbalance, electrodes 2 and 4 weaker than 1 and 3, at
 range H's 4 V drive (`make imbalance`, model, tt). With the 100 nF output capacitor the ripple
-grows from 3.2% to 6.3% of the peak output at 30% imbalance. With none it is 45 to 47%, and the
-efficiency falls to 71 to 76%, because the output collapses between the electrodes' conduction
+grows from 3.2% to 6.2% of the peak output at 30% imbalance. With none it is 45 to 49%, and the
+efficiency falls to 70 to 75%, because the output collapses between the electrodes' conduction
 and the open switches conduct only once an input passes the output by a threshold.
 
 ![ripple against imbalance](plots/imbalance.png)
 
-Start-up from a discharged output, range L, 1.5 V peak, ss_cold (`signoff sim` of `startup`,
-extracted, CI run of this version): 90% of the final 1.438 V in 8 cycles.
+Start-up from a discharged output, range L, 1.5 V peak, ss_cold (`startup`, extracted, CI run of
+this version), with the electrode sources at full amplitude from 0 s: 90% of the final 1.437 V in
+5 cycles. The bench ends at that cycle.
 
 ![start-up](plots/startup.png)
 
 Five seconds of seeded vibration (`make vibration`, model, tt, seed 1): the range H drive of the
 4 V peak, with its amplitude wandering by 30% rms (0.36 to 2.06 of the mean) and its frequency by
-3% rms (587 to 672 Hz), from a discharged output. The output harvests 1,465 uJ of the 1,492 uJ
-drawn, 98.1%. At the strongest stretches the output reaches 6.2 V, over its absolute maximum, so a
+3% rms (587 to 672 Hz), from a discharged output. The output harvests 1,473 uJ of the 1,505 uJ
+drawn, 97.8%. At the strongest stretches the output reaches 6.2 V, over its absolute maximum, so a
 real node needs a load or clamp that holds it under 5.5 V.
 
 ![vibration](plots/vibration.png)

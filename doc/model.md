@@ -110,42 +110,44 @@ four-channel deck's last closure opens 5 us before the zero and its 0.40% is the
 
 ## Agreement with the transistors
 
-The model bench at each corner (`signoff sim signoff/klara.toml model`, the same bench that CI
-runs) drives both the model and the four-channel deck of the extracted channel with the
-electrode current that gives the model a 4.0 V (range H) or 1.5 V (range L) peak. The goals are
-project bounds in signoff/klara.toml; those still missed stand in the open rows with their
-figures. The figures below are from the model bench at each corner on the extracted channel of
-this version (the range L boost), each a separate `signoff sim` run.
+The model bench at each corner (`model` in `signoff/klara.toml`) drives both the model and the
+four-channel deck of the extracted channel with the electrode current that gives the model a
+4.0 V (range H) or 1.5 V (range L) peak. The goals are project bounds in signoff/klara.toml; those
+still missed stand in the open rows with their figures. The figures below are from the model
+bench in the whole CI run of this version, on the extracted channel with the start-up holds and
+the buffer's switch-on path.
 
 | Figure | Goal | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| agreement_pp (row model_agreement) | at most 2 | 0.19 | 0.33 | 0.40 |
-| loss_ratio_pct, worse range | 80 to 120 | 93.2 | 87.9 | 84.0 |
-| output_error_pct, worse range | -0.5 to 0.5 | -0.36 | +0.54 (missed) | +0.52 (missed) |
-| reverse_error_pp, worse range | -0.5 to 0.5 | -0.01 | -0.01 | -0.02 |
-| closures_error, worse range and side | -3 to 3 | +3 | +3 | +6 (missed) |
-| ripple_pct, no output capacitor (stretch row) | at most 40 | 46.2 (missed) | 33.7 | 40.8 (missed) |
+| agreement_pp (row model_agreement) | at most 2 | 0.17 | 0.30 | 0.23 |
+| loss_ratio_pct, worse range | 80 to 120 | 94.1 | 89.0 | 108.6 |
+| output_error_pct, worse range | -0.5 to 0.5 | -0.57 (missed) | +0.65 (missed) | -0.55 (missed) |
+| reverse_error_pp, worse range | -0.5 to 0.5 | -0.01 | -0.38 | -0.02 |
+| closures_error, worse range and side | -3 to 3 | -2 | -4 (missed) | +6 (missed) |
+| ripple_pct, no output capacitor (stretch row) | at most 40 | 45.3 (missed) | 34.7 | 42.7 (missed) |
 
 | Range H, 4 V peak | tt model / extracted | ss_cold | ff_hot |
 |---|---|---|---|
-| efficiency | 98.19 / 98.07% | 98.41 / 98.47% | 97.89 / 97.49% |
-| mean output | 3.870 / 3.862 V | 3.865 / 3.873 V | 3.874 / 3.854 V |
-| reverse charge | 0.00 / 0.01% | 0.00 / 0.01% | 0.00 / 0.01% |
-| high-side and low-side closures | 10, 3 / 10, 5 | 8, 3 / 7, 4 | 12, 4 / 12, 7 |
+| efficiency | 97.91 / 97.84% | 98.17 / 98.16% | 97.05 / 97.29% |
+| mean output | 3.868 / 3.870 V | 3.866 / 3.871 V | 3.872 / 3.893 V |
+| reverse charge | 0.00 / 0.01% | 0.00 / 0.38% | 0.00 / 0.01% |
+| high-side and low-side closures | 9, 4 / 9, 6 | 8, 3 / 8, 7 | 11, 5 / 12, 9 |
 
 | Range L, 1.5 V peak | tt model / extracted | ss_cold | ff_hot |
 |---|---|---|---|
-| efficiency | 97.41 / 97.22% | 97.61 / 97.28% | 96.97 / 96.94% |
-| mean output | 1.454 / 1.459 V | 1.451 / 1.443 V | 1.457 / 1.457 V |
+| efficiency | 97.32 / 97.15% | 97.57 / 97.27% | 96.65 / 96.79% |
+| mean output | 1.454 / 1.462 V | 1.452 / 1.442 V | 1.457 / 1.458 V |
 | reverse charge | 0.00 / 0.01% | 0.00 / 0.01% | 0.00 / 0.02% |
-| high-side and low-side closures | 16, 3 / 13, 4 | 12, 2 / 9, 2 | 25, 5 / 19, 7 |
+| high-side and low-side closures | 17, 3 / 15, 4 | 12, 2 / 9, 2 | 30, 5 / 24, 7 |
 
 | Fitted high-side on-time, range L, 1.4 V rail | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| begun at the current's zero, slow input | 3.7 us | 7.5 us | 1.7 us |
-| at 4 mV/us | 5.2 us | 10.2 us | 2.3 us |
+| begun at the current's zero, slow input | 2.8 us | 6.7 us | 1.1 us |
+| at 4 mV/us | 4.6 us | 9.9 us | 1.6 us |
 
-The fits cost 63 to 73 CPU s a corner. The two transistor runs took 546 to 907 CPU s on this version, on a machine running about twice as many simulations as it has cores.
+The block runs for the fits took 146 to 166 CPU s of ngspice a corner, and the two transistor
+runs 374 to 738 CPU s, on 8 cores beside the rest of CI. The model has no reverse charge at
+range H at ss_cold, where the transistors return 0.38%; that was not traced.
 
 Five versions of the comparator's timing were tried against these runs, each recorded here with
 its figures:
@@ -170,11 +172,12 @@ its figures:
    returns up to 0.05% (tt) and 0.40% (ss_cold) where one does.
 
 With the charge figures taken from each time step's trapezoid (note "Reverse charge from the
-integration's ringing"), the transistors' reverse charge at the bench's drives is 0.01 to 0.02%,
-and the model's zero agrees within the goal. The "steady current into the inputs" that versions 4
-and 5 were measured against was that ringing. On the range L boost the model closes more often
-than the transistors at range L (three more closures a window at tt and ss_cold, six at ff_hot);
-no attempt at it has been made on the new control.
+integration's ringing"), the transistors' reverse charge at the bench's drives is 0.01 to 0.02%
+but for range H at ss_cold (0.38%), and the model's zero agrees within the goal. The "steady
+current into the inputs" that versions 4 and 5 were measured against was that ringing. The model
+closes the high side more often than the transistors at range L (two more closures a window at
+tt, three at ss_cold, six at ff_hot) and the low side less often at range H (two to four); no
+attempt at it has been made on the new control.
 
 ## Speed
 
