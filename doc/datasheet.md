@@ -94,8 +94,8 @@ a 1.016 V peak with the output at 0.38 V (R5).
 The 30 mismatch samples of `switch_on` (schematic, tt, 0.2 mV/us ramp) give each point's mean and
 sigma. Taking the point as Gaussian, the chance that a comparator switches on with the wrong sign
 is the normal tail beyond the mean over sigma. Thirty samples fix sigma to about 13%, so these
-are estimates. The figures are from the CI run of this version; on the previous version, before
-the buffer's switch-on path, the sigmas were 1.95, 2.39, 2.24 and 2.35 mV in the order below.
+are estimates. The figures are from the CI run of this version; on the previous version the
+sigmas were 1.95, 2.39, 2.24 and 2.35 mV in the order below.
 
 | Comparator | Mean | Sigma | Mean over sigma | Wrong-sign chance |
 |---|---|---|---|---|
@@ -108,8 +108,8 @@ At the operating slope the switch closes past its static point, since the compar
 take time to respond. The model bench fits the point on the extracted channel at 0.2, 4 and
 11 mV/us, at rails of 2.5 and 5.0 V (range H) and 1.4 and 2.5 V (range L), and prints it at 4.0 V
 and 11 mV/us for range H and at 1.5 V and 4 mV/us for range L, with the on-time of one closure
-(the model bench in the CI run of this version). The delay is the distance past the
-static point over the slope. A high-side closure begun at the current's zero, on a slow input,
+(the model bench in the CI run of this version). The delay is the distance past the static
+point over the slope. A high-side closure begun at the current's zero, on a slow input,
 lasts 2.6 / 2.9 / 2.5 us at range H and 2.8 / 6.7 / 1.1 us at range L (tt / ss_cold / ff_hot,
 `_zero_on_time_us`); the closure-time row gives the same at a 1.2 V output on the whole IP.
 
