@@ -190,10 +190,9 @@ the ends of each range's span. The findings and what covers them in this version
      - At ss, 0 C with the output at 1.0 V the high-side points reach 43 mV and range H opens
        52 mV below the output.
      - minor
-     - The range L boost lowers neither point there; a lower static point at range L brings
-       range L under 40 mV but halves the margin against a negative point at tt, so it was not
-       taken (note "Reverse charge at the ends of the span and under mismatch").
-     - Recorded outside CI: ``make crossings``; the miss stands in ``signoff/pending``.
+     - The buffer's switch-on path of eight bias units brings both points under 40 mV (38.7 and
+       39.6 mV), and no high-side switch opens below the output.
+     - Recorded outside CI: ``make crossings``.
    * - R24
      - The low-side comparators drew 16 times more at 5 V than at 4 V.
      - minor
@@ -211,17 +210,16 @@ the ends of each range's span. The findings and what covers them in this version
      - One span run took up to 22 CPU minutes and timed out under load.
      - major
      - The span trims start from closed-form guesses and never in the half-working state of range
-       L's floor (span_l at tt 641 CPU s, from 1,110 to 1,323). Since the range L boost a range L
-       cycle costs up to 60 CPU s, and five runs still take more than 10 CPU minutes (startup at
-       every corner, 1,540 s at ff_hot; span_l at tt; the model at ff_hot).
+       L's floor, and the start-up run ends at its 90% cycle. Seven runs still take more than
+       10 CPU minutes, five of them at ff_hot (the model there 884 CPU s).
      - Now: the CI time in the README, from each run's log; the miss stands in
        ``signoff/pending``.
    * - R27
      - At ss, 0 C a 1.3 or 1.4 V peak started from 0 V stayed at 0.65 to 0.79 V.
      - minor
-     - The faster range L control: the 1.3 and 1.4 V starts at ss, 0 C now reach 90% in 19 and
-       15 cycles.
-     - Recorded outside CI: ``make peaks``.
+     - The faster range L control and the start-up holds: at ss, 0 C the 1.2 V start reaches 90%
+       in 8 cycles, the 1.5 V start in 5.
+     - Now: ``low_end`` and ``startup``.
    * - R28
      - A static RANGE-selected bias boost breaks the drain row at range L.
      - blocker
