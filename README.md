@@ -218,11 +218,13 @@ dummies, keeping Magic's capacitance; the merged netlist still matches the schem
 
 ## CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of this version, with an empty HOME) took
-44.0 minutes of wall time and 227 CPU minutes on 8 cores, over the plan's 30 minutes and 150 CPU
-minutes; the previous version's took 40.9 minutes and 186 CPU minutes. The command benches'
-ngspice runs, summed from their logs, took 12,166 CPU seconds (203 CPU minutes), 2,466 of them in
-the low_end bench's twelve cases (Low end of range L, above):
+Two whole CI runs of this version's circuit (`bash .ci/run` on clean clones of 1e35202 and of
+7baae2b, with an empty HOME, 8 cores) took 44.0 and 44.6 minutes of wall time and 227 and 269 CPU
+minutes, over the plan's 30 minutes and 150 CPU minutes; the previous version's took 40.9
+minutes and 186 CPU minutes. Their figures are equal, but the same ngspice runs took 18% more CPU
+time in the second, so CPU minutes vary by that much from run to run. In the first the command
+benches' ngspice runs, summed from their logs, took 12,166 CPU seconds (203 CPU minutes), 2,466
+of them in the low_end bench's twelve cases (Low end of range L, above):
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
