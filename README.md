@@ -239,7 +239,8 @@ Seven runs take more than 10 CPU minutes, five of them at ff_hot, where range L'
 24 high-side closures a window (model bench). The start-up bench now ends at the first cycle whose
 mean reaches 90% (startup at ff_hot took 1,540 CPU s before). The deck benches take a few seconds
 a run and the drawn channel's configuration about 5 minutes. The miss stands in `signoff/pending`.
-On 2 cores the same CPU time would come to about 115 minutes of wall time; that was not run.
+On 2 cores the same CPU time would come to about 115 to 135 minutes of wall time; that was not
+run.
 
 ## Documents
 

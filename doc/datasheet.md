@@ -83,11 +83,11 @@ From the whole CI run of this version (`bash .ci/run` on a clean clone; `build/s
 | ripple with no output capacitor, range H (stretch) | at most 40%, tt | 45.3% | | | model |
 | efficiency, range H, tt (stretch) | at least 95% | 97.85% | | | extracted |
 
-The stretch ripple row is missed by 5.3 points, and range L's low end at ss_cold (above). Where
-range L runs at its low end, the weakest channel's driven share is 99.09% or more. At its 1.0 V
-end the range L span row settles at the target at tt and ff_hot (0.999 and 0.997 V, running); at
-ss_cold it finds no running state there and gives the lowest settled state above it, passive at
-a 1.016 V peak with the output at 0.38 V (R5).
+The stretch ripple row is missed by 5.3 points, and the low-end rows at ss_cold as the operating
+conditions say. Where range L runs at its low end, the weakest channel's driven share is 99.09%
+or more. At its 1.0 V end the range L span row settles at the target at tt and ff_hot (0.999 and
+0.997 V, running); at ss_cold it finds no running state there and gives the lowest settled state
+above it, passive at a 1.016 V peak with the output at 0.38 V (R5).
 
 ## Switch-on points
 
