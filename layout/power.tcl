@@ -206,10 +206,7 @@ proc power_gate_via {pad side} {
     return [list $xc $yc]
 }
 
-# sense PMOS (n-well on in) inside a p+ ring to gnd, the weak sense NMOS and
-# the clamp, then the bias-off clamp, the 5/20 detect sink and the MIM; gnd,
-# hold and gate run below the row, out and nbias above it
-# one NMOS pair's sources joined at xm and dropped to the gnd track, wells tied
+# one NMOS pair's sources joined at xm and dropped to the gnd track, guard rings tied
 proc power_gnd_pair {left left_sd right right_sd xm ygnd} {
     lassign [power_mid [lindex [dict get $left sd] $left_sd]] sx sy
     lassign [power_mid [lindex [dict get $right sd] $right_sd]] cx cy
@@ -221,6 +218,9 @@ proc power_gnd_pair {left left_sd right right_sd xm ygnd} {
     klara_via $xm $ygnd m1 m2 0.6 0.6
 }
 
+# sense PMOS (n-well on in) inside a p+ ring to gnd, the weak sense NMOS and
+# the clamp, then the bias-off clamp, the 5/20 detect sink and the MIM; gnd,
+# hold and gate run below the row, out and nbias above it
 proc draw_klara_gatehold {} {
     load klara_gatehold
     set ygnd 1.0
