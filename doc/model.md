@@ -146,8 +146,7 @@ the buffer's switch-on path.
 | at 4 mV/us | 4.6 us | 9.9 us | 1.6 us |
 
 The block runs for the fits took 146 to 166 CPU s of ngspice a corner, and the two transistor
-runs 374 to 738 CPU s, on 8 cores beside the rest of CI. The model has no reverse charge at
-range H at ss_cold, where the transistors return 0.38%; that was not traced.
+runs 374 to 738 CPU s, on 8 cores beside the rest of CI.
 
 Five versions of the comparator's timing were tried against these runs, each recorded here with
 its figures:
@@ -173,7 +172,7 @@ its figures:
 
 With the charge figures taken from each time step's trapezoid (note "Reverse charge from the
 integration's ringing"), the transistors' reverse charge at the bench's drives is 0.01 to 0.02%
-but for range H at ss_cold (0.38%), and the model's zero agrees within the goal. The "steady
+but for range H at ss_cold (0.38%, not traced), and the model's zero agrees within the goal. The "steady
 current into the inputs" that versions 4 and 5 were measured against was that ringing. The model
 closes the high side more often than the transistors at range L (two more closures a window at
 tt, three at ss_cold, six at ff_hot) and the low side less often at range H (two to four); no
